@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification, the plan and the locked limits. Each finding below came with a
+failing case worked through the plan, and each was fixed in the architecture
+before the circuits were drawn up. No limit was eased.
+
+The last column names the test or run that covers the finding. Rows, benches
+and project rows are those of ``signoff/puklogdetect.toml``. Where that run is
+not yet met, or not yet built, it stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A plain binary search stops anywhere within one LSB. At ss_hot the
+       residual budget summed to 0.31 to 0.34 mV against 0.25 mV, and the MSB
+       carry sits at zero offset, where most seeds land.
+     - Serious
+     - A half-LSB cell is on during the search and off at DONE, so the search
+       rounds to the nearest code. Weights come from one unit array and the
+       span is +/-10 mV at typical.
+     - Row residual_offset (cal bench, 16 seeds at four corners). Project row
+       cal_carry_offset, a calibration whose offset sits at the MSB carry. The
+       rounding cases of the SAR testbench (``rtl/pld_sar_tb.sv``).
+   * - DR-2
+     - The planned 40 to 53 um stage 1 pair gave an offset sigma of 2.1 to
+       2.4 mV, and a pair drawn as one instance a side adds about 3 mV from the
+       per-instance length and width draw.
+     - Serious
+     - Stage 1 uses at least eight unit devices a side with W L of at least
+       14 um2 a side, runs at 3.2 mA, and drives a wider stage 2.
+     - Row untrimmed_offset (offset bench, 30 seeds at tt), and row
+       residual_offset.
+   * - DR-3
+     - With the plan's load inventory (2.3 to 2.6 times C_gg a stage) the chain
+       reached 0.9 to 1.05 GHz at ss_hot.
+     - Serious
+     - Widths taper by 0.75 a stage, C_gd is neutralised, a rectifier input is
+       at most 15 percent of the smallest stage input, and chain_ac runs at
+       ss_hot with wire loads before layout.
+     - Row chain_bandwidth (chain_ac bench at every corner, schematic now and
+       extracted once the chain is drawn).
+   * - DR-4
+     - Scaling zero crossings of an AC-coupled tone by its nominal amplitude
+       over-read the residual by 1.4 to 2.2 times, and the short switch's charge
+       decays into the window with the INN time constant.
+     - Serious
+     - The residual is the mean of v(INP) - v(INN) at a rising and a falling
+       zero crossing of the stage 6 output, taken five INN time constants after
+       DONE. INN has its own small bias resistor and the switch has half-size
+       dummies.
+     - Unit tests residual-positive and residual-negative
+       (``tests/measure.test``) on a known 0.2 mV offset of either sign, and the
+       cal bench.
+   * - DR-5
+     - With rect0 near saturation at -5 dBm, the 1 dB span ended at -8.5 dBm
+       (-9.5 dBm at ss_hot), missing -7 dBm.
+     - Serious
+     - The rectifier scale keeps rect0 at most 40 percent of its full output at
+       -7 dBm at ss_hot, while a limited stage still saturates its rectifier.
+     - Figure rect0_frac_at_m7dbm of the rect bench. Row dynamic_range_high on
+       the model.
+   * - DR-6
+     - The step error and the offset are signed and i(VDD) is negative, so a
+       failing design could pass a lone max.
+     - Serious
+     - The step error is an absolute value (step_error_abs_db), idd_ma is the
+       mean of -i(VDD), and untrimmed_mv stays signed so that its sigma is true.
+     - Unit tests log-step-low-middle, detect-figures, detect-step-error and
+       sweep-offset-signed (``tests/measure.test``).
+   * - DR-7
+     - Through the short switch and the decoupling, 17 percent of the RF
+       voltage reaches the chain while calibrating. Above about -33 dBm the trim
+       moves by more than 0.05 mV.
+     - Serious
+     - The datasheet limits RFIN to -40 dBm while calibrating.
+     - Project row cal_carrier_offset (a -40 dBm carrier during calibration).
+   * - DR-8
+     - The MSB decision came 150 ns after reset release, with the input common
+       mode still 65 mV low.
+     - Minor
+     - Three settle cycles precede the MSB (DONE at 650 ns), and reset is
+       released at least 1 us after the supply is good.
+     - Project rows cal_ramp_offset and cal_ramp_time (reset released at the
+       end of the supply ramp). DONE on the thirteenth cycle in the SAR
+       testbench.
+   * - DR-9
+     - rsil's temperature coefficient and spread put the low-pass corner at
+       6.8 MHz at ss_hot and 16 MHz at ff_cold.
+     - Minor
+     - The corner budget is 6.5 to 17 MHz, and each detect level is held for
+       six time constants of 24 ns.
+     - Row detect_corners (detect bench at every corner).
+   * - DR-10
+     - A typical slope of 8.8 mV/dB would let a corner at 6.6 mV/dB pass a fixed
+       window.
+     - Minor
+     - The typical slope is held to 7.8 to 8.2 mV/dB and every corner to 6.56
+       to 9.36 mV/dB.
+     - Rows log_slope_typical and log_slope.
+   * - DR-11
+     - The decision filter loads stage 6 at RF.
+     - Minor
+     - Its resistor is at least ten times the stage load.
+     - Row chain_bandwidth, whose bench carries pld_cmp on stage 6.
+   * - DR-12
+     - The run-cost estimate was low. A clocked run takes about 10,000 steps a
+       microsecond.
+     - Minor
+     - The mismatch run has 16 samples, and planted circuit faults aim at short
+       rows.
+     - The CI time that ``.ci/run`` prints.
+   * - DR-13
+     - The headroom text had ss_cold as the tight case.
+     - Minor
+     - At ss_cold the servo settles near 12 to 14 uA/um with about 0.19 V left
+       for the tail. ss_hot at 1.08 V, with 0.13 V, is the tighter case.
+     - Row detect_corners, and the run at the crossings of the ranges, which
+       is not yet made.
