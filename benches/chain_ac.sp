@@ -34,6 +34,9 @@ xcmp o6p o6n vss cmp vdd vss pld_cmp
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
 save v(inp) v(inn) v(o6p) v(o6n) i(vchain)
 
 * report the chain current
@@ -41,33 +44,9 @@ op
 let chain_ma = i(vchain) * 1000
 echo "chain supply current $&chain_ma mA"
 
-* measure gain and bandwidth from the chain input
+* write the response from the chain input
 ac dec 40 1meg 20g
 let chain_db = db((v(o6p) - v(o6n)) / (v(inp) - v(inn)))
-meas ac gain_db find chain_db at=10meg
-
-* Find the first point 3 dB down by hand, because a meas line would print one more figure.
-let droop = chain_db - gain_db + 3
-let f = frequency
-let points = length(droop)
-let k = 1
-let found = 0
-while k < points
-  if found = 0
-    if droop[k] < 0
-      let found = k
-    end
-  end
-  let k = k + 1
-end
-if found = 0
-  echo "chain_ac: response never falls 3 dB below its low-frequency gain"
-  quit 1
-end
-let upper = droop[found]
-let lower = droop[found - 1]
-let fraction = lower / (lower - upper)
-let bw_ghz = exp(ln(real(f[found - 1])) + fraction * ln(real(f[found]) / real(f[found - 1]))) / 1e9
-echo "bw_ghz = $&bw_ghz"
+wrdata chain_ac.dat chain_db
 .endc
 .end

@@ -4,22 +4,15 @@ PukLogDetect detection at three levels
 .include $ROOT/cells/pld_core.spice
 .include $ROOT/benches/pld_sar_rtl.spice
 
+* Release reset 1 us after the supply is good, then hold each RF level
+* for six output time constants of 24 ns once DONE has settled.
 .param t_ramp=100n
 .param t_release=1.1u
-.param t_rf=1.85u
+.param t_rf={t_release+0.75u}
 .param t_hold=150n
-.csparam t_stop=2.3u
+.csparam t_stop={t_release+0.75u+3*150n}
 
-* supply ramp and bias reference
-vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
-vss vss 0 0
-ibias vdd ibias pwl(0 0 {t_ramp} 20u)
-
-* 20 MHz clock and reset release with 100 ps edges
-vclock clock_source 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
-rclock clock_source clk 50
-vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
-rreset reset_source rst_n 50
+.include $ROOT/benches/detector_top.spice
 
 * 900 MHz from 50 ohm at -40, -27.5 and -15 dBm available power
 vlevel level_dbm 0 pwl(0 -200 {t_rf} -200 {t_rf+1n} -40 {t_rf+t_hold} -40
@@ -27,12 +20,6 @@ vlevel level_dbm 0 pwl(0 -200 {t_rf} -200 {t_rf+1n} -40 {t_rf+t_hold} -40
 brf rf_source 0 v = 2 * sqrt(100 * pow(10, (v(level_dbm) - 30) / 10)) * sin(2 * pi * 900e6 * time)
 rsource rf_source rfin 50
 
-* detector and calibration logic
-xcore rfin vout ibias t0 t1 t2 t3 t4 t5 t6 half short clkc cmp vdd vss pld_core
-xsar clk rst_n cmp t0 t1 t2 t3 t4 t5 t6 half short clkc done vdd vss pld_sar_rtl
-cload vout 0 1p
-
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -7,9 +7,11 @@ ain [clk rst_n cmp] [clk_d rst_n_d cmp_d] sar_in
 .model sar_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * Run the compiled RTL
+* Keep the output delay above the largest time step of the benches (0.5 ns). d_cosim cannot step back,
+* so a shorter delay makes it cut a step that Icarus has already run past, which stops ngspice with a time reversal.
 * Outputs come out inverted, since each one leaves through a kit inverter.
 asar [clk_d rst_n_d cmp_d] [~t6_d ~t5_d ~t4_d ~t3_d ~t2_d ~t1_d ~t0_d ~half_d ~short_d ~clkc_d ~done_d] sar_rtl
-.model sar_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/pld_sar.vvp"] delay=10p
+.model sar_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/pld_sar.vvp"] delay=1n
 
 * Drive the kit inverters
 aout [t0_d t1_d t2_d t3_d t4_d t5_d t6_d half_d short_d clkc_d done_d]

@@ -58,8 +58,8 @@ module pld_sar (
   assign short = ~done;
   assign half  = ~done;
 
-  // Gate the latch clock off once done
-  // Outside an asynchronous reset, done only changes just after a rising clk edge, while ~clk is already low, so clkc cannot glitch.
-  assign clkc = ~clk & ~done;
+  // Clock the latch only while searching
+  // The latch stays quiet in reset and once done. sync_reset_n and finished change just after a rising clk edge, while ~clk is already low, so clkc cannot glitch.
+  assign clkc = ~clk & rst_n & sync_reset_n & ~finished;
 
 endmodule

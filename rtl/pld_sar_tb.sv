@@ -56,9 +56,10 @@ module pld_sar_tb;
   end
 
   // Check clkc against the clock
+  // The latch is clocked from the second edge after release, once reset is synchronised, until done.
   always @(clk) begin
     #0.1;
-    if (watch_unknown && clkc !== (~clk & ~done)) begin
+    if (watch_unknown && clkc !== (~clk & rst_n & (edges_since_release >= 2) & ~done)) begin
       failures++;
       $display("FAIL %0.1f ns: clkc=%b with clk=%b done=%b", $realtime, clkc, clk, done);
     end

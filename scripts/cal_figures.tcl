@@ -5,8 +5,7 @@ source [file join [file dirname [info script]] measure.tcl]
 # Settle five INN time constants of at most 20 ns after DONE
 set settle 100e-9
 
-proc main {path settle} {
-    puts stderr "cal_figures: reading $path"
+proc figures {settle path} {
     set table [measure::read_table $path]
     set times [measure::column $table time]
 
@@ -42,19 +41,4 @@ proc main {path settle} {
     measure::figure residual_offset_abs_mv [expr {abs($residual) * 1e3}]
 }
 
-if {[llength $argv] > 1} {
-    puts stderr "usage: tclsh cal_figures.tcl ?DATA?"
-    exit 2
-}
-if {[llength $argv] == 1} {
-    set path [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set path [file join $env(SIGNOFF_DIR) cal.dat]
-} else {
-    puts stderr "cal_figures: no data file given and SIGNOFF_DIR is not set"
-    exit 2
-}
-if {[catch {main $path $settle} message]} {
-    puts stderr "cal_figures: $message"
-    exit 1
-}
+measure::main cal_figures cal.dat [list figures $settle]

@@ -6,11 +6,10 @@ source [file join [file dirname [info script]] measure.tcl]
 set average_window 10e-9
 
 proc level_name {dbm} {
-    return [string map {- m . p} [format %g $dbm]]
+    return [string map {- m . p} [format %g [expr {round($dbm * 100) / 100.0}]]]
 }
 
-proc main {path average_window} {
-    puts stderr "detect_figures: reading $path"
+proc figures {average_window path} {
     set table [measure::read_table $path]
     set times [measure::column $table time]
     set vout [measure::column $table v(vout)]
@@ -58,19 +57,4 @@ proc main {path average_window} {
     measure::figure idd_ma [expr {-$current * 1e3}]
 }
 
-if {[llength $argv] > 1} {
-    puts stderr "usage: tclsh detect_figures.tcl ?DATA?"
-    exit 2
-}
-if {[llength $argv] == 1} {
-    set path [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set path [file join $env(SIGNOFF_DIR) detect.dat]
-} else {
-    puts stderr "detect_figures: no data file given and SIGNOFF_DIR is not set"
-    exit 2
-}
-if {[catch {main $path $average_window} message]} {
-    puts stderr "detect_figures: $message"
-    exit 1
-}
+measure::main detect_figures detect.dat [list figures $average_window]

@@ -28,8 +28,8 @@ proc measure::read_table {path} {
         }
         if {[llength $names] == 0} {
             set names $fields
-            if {[lindex $names 0] ne "time" && [lindex $names 0] ne "v-sweep"} {
-                fail "$path: first column is [lindex $names 0], not time or v-sweep"
+            if {[lindex $names 0] ni {time frequency v-sweep}} {
+                fail "$path: first column is [lindex $names 0], not time, frequency or v-sweep"
             }
             continue
         }
@@ -197,6 +197,30 @@ proc measure::sweep_offset {vin vout} {
     return [expr {-[lindex $all 0]}]
 }
 
+# Find the -3 dB bandwidth of a low-pass response in dB
+#
+# The gain is read at a reference frequency in the passband, and the corner
+# is interpolated in log frequency between the points on either side.
+proc measure::bandwidth {frequencies gains reference} {
+    set gain [value_at $frequencies $gains $reference]
+    set previous_f ""
+    foreach f $frequencies g $gains {
+        if {$f <= $reference} {
+            set previous_f $f
+            set previous_g $g
+            continue
+        }
+        if {$g < $gain - 3.0} {
+            set fraction [expr {($previous_g - ($gain - 3.0)) / ($previous_g - $g)}]
+            set corner [expr {exp(log($previous_f) + $fraction * log($f / $previous_f))}]
+            return [dict create gain $gain bandwidth $corner]
+        }
+        set previous_f $f
+        set previous_g $g
+    }
+    fail "the response never falls 3 dB below its gain of [format %.2f $gain] dB"
+}
+
 # Fit the three detector levels
 #
 # The slope is taken between the outer levels and the error is that of the
@@ -220,25 +244,31 @@ proc measure::log_step {levels outputs} {
 }
 
 # Find where a level waveform holds steady
+#
+# Each plateau is {level start end}, with the level read at its end so that
+# a sample caught on the ramp into it does not name it.
 proc measure::plateaus {times level {minimum_length 1e-9} {tolerance 0.01}} {
     set found {}
     set start_t [lindex $times 0]
     set start_v [lindex $level 0]
     set end_t $start_t
+    set end_v $start_v
     foreach t [lrange $times 1 end] v [lrange $level 1 end] {
         if {abs($v - $start_v) <= $tolerance} {
             set end_t $t
+            set end_v $v
             continue
         }
         if {$end_t - $start_t >= $minimum_length} {
-            lappend found [list $start_v $start_t $end_t]
+            lappend found [list $end_v $start_t $end_t]
         }
         set start_t $t
         set start_v $v
         set end_t $t
+        set end_v $v
     }
     if {$end_t - $start_t >= $minimum_length} {
-        lappend found [list $start_v $start_t $end_t]
+        lappend found [list $end_v $start_t $end_t]
     }
     return $found
 }
@@ -266,6 +296,31 @@ proc measure::calibration {table} {
     set bits {v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)}
     set code [code_at $table $bits [lindex $times end] $half]
     return [dict create release $release done $done done_us [expr {($done - $release) * 1e6}] code $code]
+}
+
+# Run a figure script on its data file
+#
+# The file is the one argument, or the bench's file in SIGNOFF_DIR. Any
+# failure exits non-zero, so the bench's run is void and never a pass.
+proc measure::main {script default_file command} {
+    global argv env
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh $script.tcl ?DATA?"
+        exit 2
+    }
+    if {[llength $argv] == 1} {
+        set path [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) $default_file]
+    } else {
+        puts stderr "$script: no data file given and SIGNOFF_DIR is not set"
+        exit 2
+    }
+    puts stderr "$script: reading $path"
+    if {[catch {uplevel #0 [list {*}$command $path]} message]} {
+        puts stderr "$script: $message"
+        exit 1
+    }
 }
 
 proc measure::figure {name value {format %.6g}} {

@@ -5,7 +5,7 @@ package require tcltest
 set failures 0
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    incr ::failures $numTests(Failed)
+    set ::failures [expr {max($::failures, $numTests(Failed))}]
 }
 
 tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -verbose {pass error} {*}$argv

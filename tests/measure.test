@@ -104,6 +104,40 @@ test sweep-offset-none {a sweep that never crosses fails} -body {
     measure::sweep_offset {-1e-3 0 1e-3} {0.4 0.45 0.5}
 } -returnCodes error -match glob -result {*crosses zero 0 times*}
 
+# Build the response of n equal first-order poles
+proc pole_response {gain_db corner poles} {
+    set rows {}
+    for {set step 0} {$step <= 200} {incr step} {
+        set f [expr {1e6 * pow(10, $step * 0.025)}]
+        set db [expr {$gain_db - 10.0 * $poles * log10(1 + pow($f / $corner, 2))}]
+        lappend rows [list $f $db]
+    }
+    return $rows
+}
+
+test bandwidth-six-poles {six 3.43 GHz poles give 1.2 GHz} -body {
+    set path [write_table chain_ac_good.dat {frequency chain_db} [pole_response 60.0 3.43e9 6]]
+    lassign [run_script chain_ac_figures.tcl $path] status figures output
+    list $status [format %.2f [dict get $figures gain_db]] [expr {abs([dict get $figures bw_ghz] - 1.2) < 0.006}]
+} -result {0 60.00 1}
+
+test bandwidth-never-falls {a response that stays flat fails} -body {
+    set path [write_table chain_ac_flat.dat {frequency chain_db} [pole_response 60.0 1e12 1]]
+    lindex [run_script chain_ac_figures.tcl $path] 0
+} -result 1
+
+test offset-script-signed {the offset script keeps a negative offset negative} -body {
+    set rows {}
+    for {set step -100} {$step <= 100} {incr step} {
+        set v [expr {$step * 0.1e-3}]
+        set out [expr {0.4 * tanh(3000.0 * ($v - 2.5e-3))}]
+        lappend rows [list $v [expr {0.9 + 0.5 * $out}] [expr {0.9 - 0.5 * $out}]]
+    }
+    set path [write_table offset_negative.dat {v-sweep v(o6p) v(o6n)} $rows]
+    lassign [run_script offset_figures.tcl $path] status figures output
+    list $status [format %.3f [dict get $figures untrimmed_mv]]
+} -result {0 -2.500}
+
 test log-step-exact {equal steps give zero error and the slope} -body {
     set fit [measure::log_step {-40 -27.5 -15} {100 200 300}]
     list [format %.3f [dict get $fit slope]] [format %.3f [dict get $fit step_error_abs]]
@@ -123,6 +157,11 @@ test log-step-falling {an output that falls with power fails} -body {
 test log-step-order {levels out of order fail} -body {
     measure::log_step {-15 -27.5 -40} {300 200 100}
 } -returnCodes error -match glob -result {*do not rise*}
+
+test plateau-level-at-end {a sample on the ramp does not name the plateau} -body {
+    set found [measure::plateaus {0 1 2 3 4 5 6} {-200 -200 -200 -27.503 -27.5 -27.5 -27.5} 1.5]
+    list [llength $found] [lindex $found 1 0] [lindex $found 1 1] [lindex $found 1 2]
+} -result {2 -27.5 3 6}
 
 test mean-over-window {a ramp averages to its midpoint} -body {
     format %.4f [measure::mean_over {0 1 2 3 4} {0 1 2 3 4} 1.0 3.0]

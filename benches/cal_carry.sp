@@ -1,0 +1,19 @@
+PukLogDetect calibration at the MSB carry
+
+.include $ROOT/cells/pld_chain.spice
+.include $ROOT/cells/pld_core.spice
+.include $ROOT/benches/pld_sar_rtl.spice
+
+.param t_ramp=100n
+.param t_release=1.1u
+.param carrier_dbm=-200
+
+.include $ROOT/benches/detector_top.spice
+
+* Sink 1.33 uA, half an LSB of trim current, from the stage 1 positive output.
+* The untrimmed offset then sits at -0.5 LSB, where codes 63 and 64 are equally near
+* and the search decides its MSB on the carry.
+xcarry xcore.o1p vss vss rppd w=0.5u l=1300u b=0
+
+.include $ROOT/benches/cal_run.spice
+.end
