@@ -133,9 +133,9 @@ Carrier during calibration
    With a -40 dBm carrier at 900 MHz during calibration the trim ended on code
    62 instead of 64, a residual of 0.257 mV at tt against the 0.25 mV limit of
    the project row. The closed switch passes about 94 percent of the carrier to
-   the chain (see Short switch width), and the limited carrier shifts the mean
-   that the decision filter hands to the latch. This is not fixed yet and the
-   row stands in the pending list.
+   the chain (see Short switch width). Which nonlinearity turns that carrier
+   into a shift of the decision has not been traced yet. The row stands in the
+   pending list until it is.
 
 Run time of the clocked benches
    The first calibration run took 7 minutes at tt, because a 50 ps print step

@@ -34,6 +34,16 @@ These figures come from the schematic (hand-written SPICE with estimated wire lo
 | Gain servo phase margin | at least 45 deg | 85 deg | stab, tt |
 | Rectifier servo phase margin | at least 45 deg | 62 deg | stab, tt |
 | Input noise while calibrating | none (estimate) | 3.8 nV/rtHz, 29 uV rms | noise, tt (.noise) |
+| rect0 output at -7 dBm, share of full | at most 0.40 | 0.24 | rect, tt |
+| Residual offset after a -40 dBm carrier | at most 0.25 mV | 0.257 mV, not met | cal with carrier_dbm = -40, tt |
+
+The detect bench at the other corners of the specification:
+
+| Corner | Step error | Slope | Supply current |
+|---|---|---|---|
+| ss_hot (1.08 V, 85 C) | 0.21 dB | 8.50 mV/dB | 10.7 mA |
+| ss_cold (1.08 V, -40 C) | 0.19 dB | 7.92 mV/dB | 8.3 mA |
+| ff_cold (1.32 V, -40 C) | 0.04 dB | 7.61 mV/dB | 11.8 mA |
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
