@@ -25,7 +25,10 @@ detect: rtl
 	$(SIGNOFF) sim signoff/puklogdetect.toml detect --corner tt
 
 # Run unit tests, every sign-off configuration, then list what is open
-test: unit signoff pending
+# The pending list is printed even when a configuration fails.
+test: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 unit: build/pld_sar_tb.vvp
 	tclsh tests/all.tcl

@@ -19,7 +19,7 @@ The detector uses successive detection. Six DC-coupled limiting stages of 10 dB 
 
 ## Results
 
-These figures come from the schematic (hand-written SPICE with estimated wire loads) in ngspice, with the SAR controller running as RTL through d_cosim. No block is drawn yet. Each names the bench and corner of `signoff/puklogdetect.toml` that made it.
+These figures come from the schematic (hand-written SPICE with estimated wire loads) in ngspice, with the SAR controller running as RTL through d_cosim. No block is drawn yet. Each names the bench and corner of `signoff/puklogdetect.toml` that made it, in `signoff run` or `signoff sim`. A whole `signoff run` takes about 24 minutes on 8 cores.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -28,11 +28,12 @@ These figures come from the schematic (hand-written SPICE with estimated wire lo
 | Supply current | at most 18 mA | 11.3 mA | detect, tt |
 | Calibration time | at most 1 us | 0.626 us | cal, tt |
 | Residual offset, nominal | at most 0.25 mV | 0.6 uV (code 64) | cal, tt |
+| Residual offset, worst of 16 seeds at four corners | at most 0.25 mV | 0.108 mV | cal, ss_cold sample 12 |
 | Residual offset at the MSB carry | at most 0.25 mV | 0.069 mV (code 63) | cal_carry, tt |
 | Untrimmed offset sigma | at most 2 mV | 1.64 mV | offset, tt, 30 seeds |
-| Chain bandwidth | at least 1.2 GHz | 1.36 GHz | chain_ac, tt |
+| Chain bandwidth | at least 1.2 GHz | 1.36 GHz (1.28 GHz at ss_cold, the lowest corner) | chain_ac, tt and all corners |
 | Gain servo phase margin | at least 45 deg | 85 deg | stab, tt |
-| Rectifier servo phase margin | at least 45 deg | 62 deg | stab, tt |
+| Rectifier servo phase margin | at least 45 deg | 62 deg (59 deg at ff_cold, the lowest corner) | stab, tt and all corners |
 | Input noise while calibrating | none (estimate) | 3.8 nV/rtHz, 29 uV rms | noise, tt (.noise) |
 | rect0 output at -7 dBm, share of full | at most 0.40 | 0.24 | rect, tt |
 | Residual offset after a -40 dBm carrier | at most 0.25 mV | 0.257 mV, not met | cal with carrier_dbm = -40, tt |
