@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-specification, the plan and the locked limits. Each finding below came with a
-failing case worked through the plan, and each was fixed in the architecture
-before the circuits were drawn up. No limit was eased.
+The plan was reviewed before any design work, against the specification and
+the locked limits only. Each finding below came with a failing case worked
+through the plan, and each was fixed in the architecture before the circuits
+were drawn up. No limit was eased.
 
 The last column names the test or run that covers the finding. Rows, benches
 and project rows are those of ``signoff/puklogdetect.toml``. Where that run is
