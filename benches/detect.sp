@@ -10,7 +10,7 @@ PukLogDetect detection at three levels
 .param t_release=1.1u
 .param t_rf={t_release+0.75u}
 .param t_hold=150n
-.csparam t_stop={t_release+0.75u+3*150n}
+.csparam t_stop={t_rf+3*t_hold}
 
 .include $ROOT/benches/detector_top.spice
 

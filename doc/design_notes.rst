@@ -2,8 +2,9 @@ Design notes
 ============
 
 These are the failures met while the first cut was designed, each with its
-cause and its fix. Figures come from ``signoff sim`` runs of the schematic at
-the corner named.
+cause and its fix. Figures come from ngspice runs of the schematic, either
+``signoff sim`` on the benches of ``signoff/puklogdetect.toml`` or short decks
+of the one block, at tt unless another corner is named.
 
 Limiting chain
 --------------
@@ -97,6 +98,12 @@ Unknown controller outputs at start
    outputs stayed unknown until the first clock and drove the bridges to
    their undefined level. The outputs are gated by rst_n.
 
+Unknown latch clock at start
+   Once the latch clock was gated by the synchronised reset, the controller
+   testbench found clkc unknown at 25 ns. With reset low from time zero the
+   synchroniser flops see no edge before the first rising clock, so they are
+   unknown until then. The latch clock is gated by rst_n as well.
+
 Coarse time steps and small latch inputs
    ngspice decided sub-millivolt latch inputs wrongly with 0.1 to 1 ns maximum
    steps in the comparator bench. The comparator's own benches use 0.05 ns.
@@ -143,3 +150,16 @@ Run time of the clocked benches
    The print step is now 0.5 ns for calibration and 0.2 ns for detection, and
    the step control refines where the circuit moves. The calibration result at
    tt was the same (code 64, residual under 0.1 uV).
+
+Level names taken from the ramp
+   The first detect run printed out_m27p5026_mv, because the figure script
+   named each RF level after its first sample, which lay on the 1 ns ramp into
+   the level. The level is now read at the end of its plateau, rounded to
+   0.01 dB, and a unit test covers a sample on the ramp.
+
+Nominal residual read as a unit error
+   The first full sign-off run failed cal_ramp_offset because a nominal
+   residual of 0.0008 mV looked to ``signoff`` like a figure printed without
+   its milli prefix. A run with no mismatch has almost no offset to trim, so
+   the figure is true. The cal and cal_carry benches now list
+   residual_offset_abs_mv under as_printed.

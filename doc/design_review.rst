@@ -6,7 +6,9 @@ the locked limits only. Each finding below came with a failing case worked
 through the plan, and each was fixed in the architecture before the circuits
 were drawn up. No limit was eased.
 
-The last column names the test or run that covers the finding. Rows, benches
+The figures of the failing cases are the review's own calculations on the
+plan, not simulations. The last column names the test or run that covers the
+finding. Rows, benches
 and project rows are those of ``signoff/puklogdetect.toml``. Where that run is
 not yet met, or not yet built, it stands in ``signoff/pending``.
 
@@ -66,8 +68,8 @@ not yet met, or not yet built, it stands in ``signoff/pending``.
      - Serious
      - The rectifier scale keeps rect0 at most 40 percent of its full output at
        -7 dBm at ss_hot, while a limited stage still saturates its rectifier.
-     - Figure rect0_frac_at_m7dbm of the rect bench. Row dynamic_range_high on
-       the model.
+     - Figure rect0_frac_at_m7dbm of the rect bench, run with ``signoff sim``
+       because no row reads it. Row dynamic_range_high on the model.
    * - DR-6
      - The step error and the offset are signed and i(VDD) is negative, so a
        failing design could pass a lone max.
