@@ -1,11 +1,15 @@
 # PukLogDetect
 
 SIGNOFF ?= signoff
+MAGIC ?= magic
+KLAYOUT ?= klayout
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+TIME ?= /usr/bin/time
 IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl detect test unit signoff pending clean
+.PHONY: all rtl layout layout_png detect test unit signoff pending sweep crossings clean
 
 all: rtl
 
@@ -20,8 +24,24 @@ build/pld_sar_tb.vvp: rtl/pld_sar_tb.sv rtl/pld_sar.sv
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ rtl/pld_sar_tb.sv rtl/pld_sar.sv
 
+# Draw the limiting chain, mark its resistors and extract one device per drawn unit
+layout: build/layout/pld_chain.spice
+
+build/layout/pld_chain.spice: layout/pld_chain.tcl layout/extblock.py layout/extract.tcl scripts/merge_extracted.tcl cells/pld_chain.spice cells/pld_lim_in.spice cells/pld_lim.spice cells/pld_dac.spice
+	rm -rf build/layout
+	@mkdir -p build
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pld_chain.tcl </dev/null >build/layout.log 2>&1 || (cat build/layout.log; exit 1)
+	grep "^pld_chain:" build/layout.log
+	$(KLAYOUT) -b -r layout/extblock.py -rd gds=build/layout/pld_chain.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/extract.log 2>&1 || (cat build/layout/extract.log; exit 1)
+	tclsh scripts/merge_extracted.tcl build/layout/pld_chain.hier.spice cells/pld_chain.spice $@ pld_chain
+
+# Redraw the committed picture of the layout
+layout_png: build/layout/pld_chain.spice layout/pld_chain_png.py
+	$(KLAYOUT) -zz -r layout/pld_chain_png.py -rd gds=build/layout/pld_chain.gds -rd png=doc/pld_chain_layout.png
+
 # Run the whole detector at typical
-detect: rtl
+detect: rtl layout
 	$(SIGNOFF) sim signoff/puklogdetect.toml detect --corner tt
 
 # Run unit tests, every sign-off configuration, then list what is open
@@ -34,11 +54,32 @@ unit: build/pld_sar_tb.vvp
 	tclsh tests/all.tcl
 	$(VVP) -n build/pld_sar_tb.vvp
 
-signoff: rtl
+# Each configuration prints its wall time and the CPU time of all its simulations.
+signoff: rtl layout
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		status=0; \
+		$(TIME) -f "%e %U %S" -o build/$$name.time $(SIGNOFF) run $$config || status=$$?; \
+		tail -n 1 build/$$name.time | awk -v name=$$name '{ \
+			printf "== %s took %.1f minutes, %.1f core-minutes\n", name, $$1 / 60, ($$2 + $$3) / 60 }'; \
+		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+# Sweep the detector from -65 to +5 dBm at each corner and fit its log law (outside CI)
+# make sweep SWEEP_CORNERS=tt SWEEP_FLAGS=--schematic runs one corner on the schematic chain.
+SWEEP_CORNERS ?= tt ss_hot ss_cold ff_cold
+SWEEP_CORES ?= 8
+SWEEP_FLAGS ?=
+sweep: rtl layout
+	tclsh scripts/sweep.tcl --signoff "$(SIGNOFF)" --corners "$(SWEEP_CORNERS)" --cores $(SWEEP_CORES) --out build/sweep $(SWEEP_FLAGS)
+
+# Run each block's shortest bench at the crossings of the ranges (outside CI)
+CROSSING_BENCHES := input_net chain_ac headroom offset stab noise rect dac cmp sar_loop
+CROSSING_CORNERS := ff_hot_low,ss_cold_high,ff_wcs,ss_bcs
+crossings: rtl layout
+	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 
 pending:
 	@echo "== signoff/pending"

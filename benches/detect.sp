@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vdd) i(vdd) v(rst_n) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(level_dbm) v(vout)
-tran 0.2n $&t_stop
+tran 0.05n $&t_stop
 wrdata detect.dat v(vdd) i(vdd) v(rst_n) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(level_dbm) v(vout)
 .endc
 .end

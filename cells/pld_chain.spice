@@ -14,19 +14,4 @@ x6 o5p o5n o6p o6n vtail vdd vss pld_lim scale=0.5
 * trim on the stage 1 outputs
 xdac o1p o1n t0 t1 t2 t3 t4 t5 t6 half idac vdd vss pld_dac
 
-* estimated wire loads
-xw0p inp vss cparasitic c=10f
-xw0n inn vss cparasitic c=10f
-xw1p o1p vss cparasitic c=12f
-xw1n o1n vss cparasitic c=12f
-xw2p o2p vss cparasitic c=8f
-xw2n o2n vss cparasitic c=8f
-xw3p o3p vss cparasitic c=6f
-xw3n o3n vss cparasitic c=6f
-xw4p o4p vss cparasitic c=5f
-xw4n o4n vss cparasitic c=5f
-xw5p o5p vss cparasitic c=4f
-xw5n o5n vss cparasitic c=4f
-xw6p o6p vss cparasitic c=4f
-xw6n o6n vss cparasitic c=4f
 .ends pld_chain

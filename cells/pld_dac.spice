@@ -62,10 +62,4 @@ xinvp6 t6b t6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u 
 xinvnh halfb half vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; static load, minimum
 xinvph halfb half vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the NMOS for a mid threshold
 
-* Wire loads
-xwirep outp vss cparasitic c=8f ; route from the array to the stage 1 drains
-xwiren outn vss cparasitic c=8f ; route from the array to the stage 1 drains
-xwiresp sump vss cparasitic c=15f ; summing bus across the switch row
-xwiresn sumn vss cparasitic c=15f ; summing bus across the switch row
-
 .ends

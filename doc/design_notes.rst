@@ -46,6 +46,34 @@ Current density
    typical. The bandwidth margin after extraction is the main risk that
    remains.
 
+Tails in triode at ss_hot
+   An operating point of the first cut showed every tail from stage 2 on
+   38 mV below PSP's saturation voltage at ss_hot (tail node 0.13 V against a
+   V_DSAT of 0.17 V), and only 50 mV above it at ss_cold. The servo held the
+   pairs at 16 uA/um at ss_hot, where gm/Id is only 10, and the output
+   conductance of the 0.13 um pairs and bleeders took a quarter of the load
+   conductance, so the drop across the loads had to grow to 0.32 V for the
+   10 dB. A larger bleed fraction and a longer pair did not help, because the
+   servo raised the current to make up for the extra conductance. The pair
+   fingers are now 1.45 um wide, so the servo settles near 11 uA/um at tt
+   with gm/Id of 12, the tail fingers are 5 um wide, which lowers V_DSAT to
+   0.15 V at ss_hot, and the bleeders are 0.2 um long. The headroom bench now
+   reports at least 63 mV at ss_hot on every stage, and the project row
+   tail_headroom holds it at 50 mV or more at every corner.
+
+Bandwidth short of margin before drawing
+   The first cut reached 1.28 GHz at ss_cold, 7 percent over the limit with
+   estimated wire loads only, and the wider pairs above cost another
+   20 percent. Two changes brought it back. The decision filter resistor is
+   now 39.6 kohm (with 63 fF), so its shelf on stage 6 at RF fell from 0.6 to
+   0.2 dB. The neutralising capacitors went from 1.8 to 2.55 um2 of MIM per
+   um of pair width, about twice C_gd, which cancels the Miller load of each
+   stage on the one before. The MIM is 10 percent high at the ss corners and
+   10 percent low at ff_cold, so more neutralisation shows up as gain
+   peaking at ss_hot while ff_cold stays the slowest corner. chain_ac now
+   gives 1.60 GHz at tt and 1.42 to 1.67 GHz over the four corners, with a
+   0.7 dB peak near 1.1 GHz at ss_hot and none at tt or ff_cold.
+
 Bias current over budget
    The bias block drew 1.05 mA at ff_cold. The common-mode replica now has one
    unit and the rectifier mirror is 1:1.
