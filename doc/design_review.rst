@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work, against the specification and
 the locked limits only. Each finding below came with a failing case worked
 through the plan, and each was fixed in the architecture before the circuits
-were drawn up. No limit was eased.
+were drawn up. No limit was eased. The first cut was reviewed in the same way,
+from its netlists, its waveforms and a transistor power sweep, which gave
+DR-14 to DR-23.
 
 The figures of the failing cases are the review's own calculations on the
 plan, not simulations. The last column names the test or run that covers the
@@ -127,3 +129,85 @@ not yet met, or not yet built, it stands in ``signoff/pending``.
        for the tail. ss_hot at 1.08 V, with 0.13 V, is the tighter case.
      - Row detect_corners, and the run at the crossings of the ranges, which
        is not yet made.
+   * - DR-14
+     - A 0.2 ns maximum step let the gear method damp a small signal in every
+       stage. VOUT at -57.5 dBm was 30.5 mV with 0.2 ns against 57.0 mV with
+       0.05 ns, and the 1 dB range looked like 44 dB at ss_hot.
+     - Serious
+     - Every RF transient (detect, the carrier calibration, the sweep) uses a
+       maximum step of at most 0.05 ns, and halving it must move VOUT by less
+       than 0.2 dB.
+     - The step check in the design notes (Time step of the RF runs), the
+       detect bench at every corner, and ``make sweep``. The model's range
+       rows are not built yet.
+   * - DR-15
+     - The chain reached 1.28 GHz at ss_cold against 1.2 GHz before any drawn
+       wiring, and the tail headroom at ss_hot was not watched.
+     - Serious
+     - At least 1.38 GHz on the schematic at every corner before drawing, and
+       a project row on each tail's V_DS minus V_DSAT of at least 50 mV.
+     - Row chain_bandwidth on the extracted chain (``signoff/pld_chain.toml``
+       and ``signoff/puklogdetect.toml``), and project row tail_headroom
+       (headroom bench). The schematic figures are in the design notes.
+   * - DR-16
+     - The 310 ohm short switch passes 94 percent of a carrier from INP to
+       INN, and -40 dBm moved the trim by one or two codes in every mismatch
+       seed.
+     - Serious
+     - An NMOS grounds RFIN while SHORT is asserted, where the impedance is
+       25 ohm.
+     - Project row cal_carrier_offset at tt and ss_hot, and the carrier left
+       at the chain input that the input_net bench prints.
+   * - DR-17
+     - Magic extracts one device per finger, about 1,950 for the chain, which
+       makes every step about six times dearer, and merging all parallel
+       fingers leaves one mismatch draw a side.
+     - Serious
+     - The simulated netlist keeps one device for each drawn unit, with
+       Magic's wiring capacitance, through signoff's ``extracted`` key.
+     - ``make layout``, which prints the device count, and row
+       untrimmed_offset and residual_offset on the extracted chain.
+   * - DR-18
+     - The simulations of the first cut summed to about 161 core-minutes, and
+       the converged step and the new rows would take a 2-core machine past
+       120 minutes.
+     - Serious
+     - A budget of 200 core-minutes for the whole of CI. The seeded
+       calibration runs start from an operating point and stop once both zero
+       crossings are read, and cal_carrier_offset runs at tt and ss_hot only.
+     - The minutes and core-minutes that ``make test`` prints for each
+       configuration and ``.ci/run`` prints for the whole run.
+   * - DR-19
+     - A sine-averaged rectifier table gives 12 percent less than a rectifier
+       fed by a limited stage, 3.6 dB over three limited rectifiers at
+       -30 dBm.
+     - Serious
+     - Each rectifier is tabulated while driven by its own stage at 900 MHz,
+       and the model is compared at -45 and -10 dBm as well as -30 dBm.
+     - The model and agree benches, which are not built yet.
+   * - DR-20
+     - The routed controller's ports come in another order than the RTL's,
+       so d_cosim would connect the latch to rst_n.
+     - Serious
+     - The routed netlist is compiled under a wrapper with the RTL's port
+       order, connected by name, and the reset test runs on that build.
+     - The gate-level calibration row, which is not built yet.
+   * - DR-21
+     - A planted rectifier-ratio fault cuts every rectifier's swing by about
+       19 percent, which the range rows ignore and agree cancels.
+     - Minor
+     - Plant a slip that a model row catches, and add a model slope row at tt.
+     - The model fault, which is not planted yet.
+   * - DR-22
+     - clkc is a clock-to-output path that the flow times only if the SDC
+       constrains it.
+     - Minor
+     - Output delays on every output of pld_sar, clkc included.
+     - Rows flow_setup and flow_hold, whose flow is not set up yet.
+   * - DR-23
+     - With the RFIN switch off, its drain swings 0.56 V below ground at
+       +5 dBm and the switch conducts.
+     - Minor
+     - The sweep keeps its top points with the switch in, and the datasheet
+       states the maximum input.
+     - ``make sweep`` up to +5 dBm. The datasheet is not written yet.

@@ -245,30 +245,27 @@ proc measure::log_step {levels outputs} {
 
 # Find where a level waveform holds steady
 #
-# Each plateau is {level start end}, with the level read at its end so that
-# a sample caught on the ramp into it does not name it.
+# Each plateau is {level start end}, with the level read at its middle so that
+# a sample caught on the ramp into it or out of it does not name it.
 proc measure::plateaus {times level {minimum_length 1e-9} {tolerance 0.01}} {
     set found {}
     set start_t [lindex $times 0]
     set start_v [lindex $level 0]
     set end_t $start_t
-    set end_v $start_v
     foreach t [lrange $times 1 end] v [lrange $level 1 end] {
         if {abs($v - $start_v) <= $tolerance} {
             set end_t $t
-            set end_v $v
             continue
         }
         if {$end_t - $start_t >= $minimum_length} {
-            lappend found [list $end_v $start_t $end_t]
+            lappend found [list [value_at $times $level [expr {0.5 * ($start_t + $end_t)}]] $start_t $end_t]
         }
         set start_t $t
         set start_v $v
         set end_t $t
-        set end_v $v
     }
     if {$end_t - $start_t >= $minimum_length} {
-        lappend found [list $end_v $start_t $end_t]
+        lappend found [list [value_at $times $level [expr {0.5 * ($start_t + $end_t)}]] $start_t $end_t]
     }
     return $found
 }

@@ -163,6 +163,11 @@ test plateau-level-at-end {a sample on the ramp does not name the plateau} -body
     list [llength $found] [lindex $found 1 0] [lindex $found 1 1] [lindex $found 1 2]
 } -result {2 -27.5 3 6}
 
+test plateau-level-leaving {a sample on the ramp out does not name the plateau} -body {
+    set found [measure::plateaus {0 1 2 3 4 5 6} {-40 -40 -40 -40 -39.992 -27.5 -27.5} 1.5]
+    lindex $found 0 0
+} -result -40.0
+
 test mean-over-window {a ramp averages to its midpoint} -body {
     format %.4f [measure::mean_over {0 1 2 3 4} {0 1 2 3 4} 1.0 3.0]
 } -result 2.0000
