@@ -76,7 +76,7 @@ sweep: rtl layout
 	tclsh scripts/sweep.tcl --signoff "$(SIGNOFF)" --corners "$(SWEEP_CORNERS)" --cores $(SWEEP_CORES) --out build/sweep $(SWEEP_FLAGS)
 
 # Run each block's shortest bench at the crossings of the ranges (outside CI)
-CROSSING_BENCHES := input_net chain_ac headroom offset stab noise rect dac cmp sar_loop
+CROSSING_BENCHES := input_net chain_ac headroom stab noise rect dac cmp sar_loop
 CROSSING_CORNERS := ff_hot_low,ss_cold_high,ff_wcs,ss_bcs
 crossings: rtl layout
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings

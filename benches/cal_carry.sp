@@ -16,4 +16,16 @@ PukLogDetect calibration at the MSB carry
 xcarry xcore.o1p vss vss rppd w=0.5u l=1300u b=0
 
 .include $ROOT/benches/cal_run.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(vdd) v(rst_n) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(tone_amp)
++ v(xcore.inp) v(xcore.inn) v(xcore.o6p) v(xcore.o6n)
+tran 0.5n $&t_stop
+wrdata cal.dat v(vdd) v(rst_n) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(tone_amp)
++ v(xcore.inp) v(xcore.inn) v(xcore.o6p) v(xcore.o6n)
+.endc
 .end

@@ -1,4 +1,4 @@
-* Calibration run with residual test tone
+* Calibration stimulus with residual test tone
 
 * The carrier runs from 100 ns before reset release until 100 ns before the
 * test tone, so it covers the whole search and is gone when the residual is read.
@@ -6,22 +6,11 @@
 .param carrier_on={t_release-100n}
 .param carrier_off={t_tone-100n}
 .param carrier_amp={2*sqrt(100*pow(10,(carrier_dbm-30)/10))}
-.csparam t_stop={t_release+1.1u}
+.csparam tone_start={t_tone}
+.csparam t_stop={t_tone+350n}
 
 * 4 MHz residual tone and optional 900 MHz carrier from 50 ohm
 vtone tone_amp 0 pwl(0 0 {t_tone} 0 {t_tone+1n} 3m)
 btone rf_source 0 v = v(tone_amp) * sin(2 * pi * 4e6 * (time - t_tone))
 + + (time > carrier_on && time < carrier_off ? carrier_amp * sin(2 * pi * 900e6 * time) : 0)
 rsource rf_source rfin 50
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-save v(vdd) v(rst_n) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(tone_amp)
-+ v(xcore.inp) v(xcore.inn) v(xcore.o6p) v(xcore.o6n)
-tran 0.5n $&t_stop
-wrdata cal.dat v(vdd) v(rst_n) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(tone_amp)
-+ v(xcore.inp) v(xcore.inn) v(xcore.o6p) v(xcore.o6n)
-.endc

@@ -1,5 +1,8 @@
 Trim DAC transfer
 
+* Trim DAC schematic, which sits inside the drawn chain
+.include $ROOT/cells/pld_dac.spice
+
 vdd vdd 0 {vdd}
 
 * Reference current from the bias block

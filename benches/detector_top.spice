@@ -1,9 +1,10 @@
 * Whole-detector fixture
 
 * supply ramp and bias reference
-vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+* A t_ramp of zero holds both at their full value from the operating point on.
+vdd vdd 0 pwl(0 {t_ramp > 0 ? 0 : vdd} {max(t_ramp, 1n)} {vdd})
 vss vss 0 0
-ibias vdd ibias pwl(0 0 {t_ramp} 20u)
+ibias vdd ibias pwl(0 {t_ramp > 0 ? 0 : 20u} {max(t_ramp, 1n)} 20u)
 
 * 20 MHz clock and reset release with 100 ps edges
 vclock clock_source 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)

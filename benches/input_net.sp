@@ -1,16 +1,21 @@
 PukLogDetect input network
 
+* Stage 1 and 2 schematics, which sit inside the drawn chain
+.include $ROOT/cells/pld_lim_in.spice
+.include $ROOT/cells/pld_lim.spice
+
 .param ac_port=1
 .param ac_bias=0
 .param t_release=20n
 .param short_high=0
+.param rf_dbm=-200
 
 * supply
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 * 50 ohm port at 900 MHz
-vport port 0 dc 0 ac {ac_port} sin(0 0 900meg)
+vport port 0 dc 0 ac {ac_port} sin(0 {2*sqrt(100*pow(10,(rf_dbm-30)/10))} 900meg)
 rport port rfin 50
 
 * bias block from a 20 uA reference, with both servo loops closed
@@ -39,13 +44,15 @@ xlpf vout vss pld_lpf
 set num_threads=1
 save v(port) v(rfin) v(inp) v(inn) v(vcm)
 
-* measure the switch feedthrough while shorted
+* measure the carrier at the chain input while calibrating
 alterparam short_high = 1
 alterparam t_release = 1
 reset
 ac lin 1 900meg 900meg
 let closed = mag(v(inp) - v(inn))
 set closed_gain = "$&closed"
+let closed_rfin = mag(v(rfin))
+set closed_rfin_gain = "$&closed_rfin"
 
 * measure match and gain with the switch open
 alterparam short_high = 0
@@ -58,8 +65,11 @@ echo "s11_db = $&s11"
 * A matched 50 ohm load would see half the open-circuit voltage, so the gain is taken against that.
 let gain = db(2 * (v(inp) - v(inn)) / v(port))
 echo "input_gain_db = $&gain"
-let feedthrough = db($closed_gain / mag(v(inp) - v(inn)))
-echo "short_feedthrough_db = $&feedthrough"
+* Both figures compare the calibration state with detection at the same port level.
+let carrier_left = db($closed_gain / mag(v(inp) - v(inn)))
+echo "cal_carrier_left_db = $&carrier_left"
+let shunt_loss = db($closed_rfin_gain / mag(v(rfin)))
+echo "shunt_attenuation_db = $&shunt_loss"
 
 * find the coupling corner at inp
 ac dec 100 10k 1g
@@ -79,9 +89,29 @@ let tau_ns = 1e9 / (2 * pi * inn_corner)
 echo "inn_tau_ns = $&tau_ns"
 set tau_value = "$&tau_ns"
 
-* release the short and follow the injected step
+* follow rfin at the top of the range and above it, with the shunt off
+* The shunt's drain swings below ground on the negative half wave, where the shunt conducts.
 alterparam ac_port = 1
 alterparam ac_bias = 0
+alterparam rf_dbm = -7
+reset
+tran 5p 20n 0 5p
+meas tran rfin_high_m7 max v(rfin) from=10n to=20n
+meas tran rfin_low_m7 min v(rfin) from=10n to=20n
+let symmetry_m7 = db(-rfin_low_m7 / rfin_high_m7)
+echo "rfin_symmetry_m7dbm_db = $&symmetry_m7"
+alterparam rf_dbm = 5
+reset
+tran 5p 20n 0 5p
+meas tran rfin_high_p5 max v(rfin) from=10n to=20n
+meas tran rfin_low_p5 min v(rfin) from=10n to=20n
+let symmetry_p5 = db(-rfin_low_p5 / rfin_high_p5)
+echo "rfin_symmetry_p5dbm_db = $&symmetry_p5"
+let low_p5_mv = 1e3 * rfin_low_p5
+echo "rfin_low_p5dbm_mv = $&low_p5_mv"
+
+* release the short and follow the injected step
+alterparam rf_dbm = -200
 alterparam short_high = 1
 alterparam t_release = 20n
 reset

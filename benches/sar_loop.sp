@@ -2,6 +2,9 @@ Calibration loop without the chain
 
 .include $ROOT/benches/pld_sar_rtl.spice
 
+* Trim DAC schematic, which sits inside the drawn chain
+.include $ROOT/cells/pld_dac.spice
+
 * Offset to cancel, in LSB
 * A whole number of LSB leaves half an LSB of margin for the replica's error. Fractions near the carry are run with --at.
 .param offset_lsb=25

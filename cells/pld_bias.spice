@@ -79,8 +79,8 @@ xm47 vsense unit_mirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ad=6.08p as=8.48p p
 
 * current-setting resistors
 xr9 vref vss vss rppd w=2u l=38.2u b=0 ; 5 kohm, 0.1 V reference
-xr10 vsense vsense_mid vss rsil w=1u l=174.1u b=0 ; 1.21 kohm
-xr11 vsense_mid vss vss rsil w=1u l=174.1u b=0 ; 1.21 kohm, 2.42 kohm in all sets a 10.3 uA unit for a slope of 8 mV/dB at tt
+xr10 vsense vsense_mid vss rsil w=1u l=171.6u b=0 ; 1.19 kohm
+xr11 vsense_mid vss vss rsil w=1u l=171.6u b=0 ; 1.19 kohm, 2.39 kohm in all sets a 10.5 uA unit for a slope of 8 mV/dB at tt
 
 * rectifier amplifier
 xm48 vrect vsense rect_amp_tail vdd sg13_lv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; weak inversion for low offset, long for output resistance

@@ -1,10 +1,11 @@
 Design notes
 ============
 
-These are the failures met while the first cut was designed, each with its
-cause and its fix. Figures come from ngspice runs of the schematic, either
-``signoff sim`` on the benches of ``signoff/puklogdetect.toml`` or short decks
-of the one block, at tt unless another corner is named.
+These are the failures met while the detector was designed and drawn, each
+with its cause and its fix. Figures come from ngspice runs, either ``signoff
+sim`` on the benches of ``signoff/puklogdetect.toml`` or short decks of the
+one block, at tt unless another corner is named. They are on the schematic
+unless they name the extracted chain.
 
 Limiting chain
 --------------
@@ -151,6 +152,14 @@ Slope above its typical window
    rectifier unit to 9.54 uA. The detect bench then gave 8.06 mV/dB at tt and
    7.61 to 8.50 mV/dB over the four corners.
 
+Slope low after the chain changes
+   With the converged 0.05 ns step and the stronger neutralisation, each
+   stage keeps more of its gain at 900 MHz, and the detect bench gave
+   7.45 mV/dB at tt against 7.8 to 8.2 mV/dB. The rsil sense resistor of
+   the rectifier servo went from 2.62 to 2.44 kohm, which gave 7.92 mV/dB on
+   the schematic, and the extracted chain then read 7.88 mV/dB. It is now
+   2.39 kohm, about 1.5 percent lower again.
+
 Time reversal in the controller's co-simulation
    A calibration with a 900 MHz carrier stopped with "time reversal in Icarus
    Shim VPI". d_cosim cannot abandon a time step. With a 10 ps output delay,
@@ -165,12 +174,55 @@ Latch clocked during reset
    latch clock now runs only from the synchronised release until DONE.
 
 Carrier during calibration
-   With a -40 dBm carrier at 900 MHz during calibration the trim ended on code
-   62 instead of 64, a residual of 0.257 mV at tt against the 0.25 mV limit of
-   the project row. The closed switch passes about 94 percent of the carrier to
-   the chain (see Short switch width). Which nonlinearity turns that carrier
-   into a shift of the decision has not been traced yet. The row stands in the
-   pending list until it is.
+   With a -40 dBm carrier at 900 MHz during calibration and a 0.05 ns maximum
+   step, the first cut ended on code 62 at tt (0.257 mV against the 0.25 mV
+   limit of the project row), and the drawn chain with the first-cut input
+   network on code 63 (0.126 mV). The closed switch passes about 94 percent of
+   the carrier to the chain (see Short switch width). An NMOS shunt now
+   grounds rfin while SHORT is asserted, where source and termination leave 25
+   to 29 ohm. It is 300 um wide, 2.1 ohm at tt and 2.9 ohm at ss_hot, and the
+   input_net bench puts the carrier at the chain input 22.7 dB below its level
+   while detecting at tt and 21.2 dB below at ss_hot (cal_carrier_left_db).
+   With the drawn chain the carrier run ends on code 64, with residuals of
+   2.0 uV at tt and 0.3 uV at ss_hot (signoff sim of the cal bench).
+
+RFIN shunt while detecting
+   Off, the shunt adds about 190 fF at rfin. In input_net, S11 at 900 MHz went
+   from -22.8 to -20.1 dB at tt and from -14.0 to -13.6 dB at ff_cold, the
+   worst corner, and the input gain fell by 0.02 to 0.05 dB. The shunt
+   conducts once its drain swings about 0.4 V below ground. At -7 dBm the two
+   half waves at rfin differ by at most 0.013 dB at any corner. At +5 dBm the
+   negative peak is clipped from -560 to -473 mV at tt, 1.4 dB below the
+   positive peak, and by up to 1.75 dB at ss_hot, so sweep points above -7 dBm
+   include this clipping. With rfin held low while the switch opens, the
+   release step left on inp after three INN time constants went from -7.6 to
+   +14.0 uV at tt. Three shunt drive strengths left the same step, so it comes
+   from the switch and not from the shunt's charge, and the nominal residual
+   did not move (3.56 uV with and without the shunt on the drawn chain at tt).
+
+Run time of the seeded calibration runs
+   A seeded cal run starts from the operating point at full supply, releases
+   reset at 50 ns, 25 ns before a rising clock edge as the nominal run does,
+   and stops at the first check, every 10 ns from 140 ns after the tone
+   starts, that has seen both zero crossings of the stage 6 output. The
+   nominal, carrier and ramp runs keep the supply ramp and stop the same way.
+   A plain deck cannot tell a seeded run from a nominal one, so the cal bench
+   is a Tcl command bench that reads the seed from its environment and writes
+   its own deck. Two seeds run both ways gave the same codes and residuals
+   within 2 nV. Run side by side at tt on the schematic chain, a seeded run
+   took 54.6 s of CPU against 77.6 s, a nominal run 68.4 s against 68.4 s, and
+   the carrier run 339 s against 753 s with the 0.05 ns step both times. The
+   64 seeded runs on the drawn chain took 57 CPU-minutes, with a worst
+   residual of 0.121 mV (ss_cold sample 7).
+
+Control lines of the calibration bench
+   The first command-bench deck wrote its save list over two lines, and
+   ngspice ran the second line as a command, so the stop check found no
+   vectors. The bench's log check caught it, and the list is now one line.
+   A ``>`` in a control ``let`` is taken as output redirection, so the bench
+   compares with ``gt``. The figure script now prints nothing until every
+   figure is found, and checks the tone's peak of at least 0.5 mV rather than
+   a 1 mV swing, because a run can stop half a tone period in.
 
 Run time of the clocked benches
    The first calibration run took 7 minutes at tt, because a 50 ps print step
@@ -182,8 +234,14 @@ Run time of the clocked benches
 Level names taken from the ramp
    The first detect run printed out_m27p5026_mv, because the figure script
    named each RF level after its first sample, which lay on the 1 ns ramp into
-   the level. The level is now read at the end of its plateau, rounded to
+   the level. The level was then read at the end of its plateau, rounded to
    0.01 dB, and a unit test covers a sample on the ramp.
+
+Level names taken from the ramp out
+   With the 0.05 ns step, a sample 1 ps into the ramp out of the -40 dBm level
+   still lay within the plateau's 0.01 dB tolerance, and the detect bench
+   printed out_m39p99_mv. The level is now read at the middle of its plateau,
+   and a second unit test covers a sample on the ramp out.
 
 Nominal residual read as a unit error
    The first full sign-off run failed cal_ramp_offset because a nominal
@@ -191,3 +249,75 @@ Nominal residual read as a unit error
    its milli prefix. A run with no mismatch has almost no offset to trim, so
    the figure is true. The cal and cal_carry benches now list
    residual_offset_abs_mv under as_printed.
+
+Layout of the limiting chain
+----------------------------
+
+Gate via too close to the drain via
+   On single-finger devices (0.3 to 0.6 um wide, and the 0.5/8 um DAC units)
+   the generator's gate via on Metal2 came 0.125 to 0.15 um from the drain via
+   (rule M2.b). The drain via now sits at the bottom of its column, and the
+   small switches and inverters take their gate on Metal1 with no gate via.
+
+Narrow drain contact
+   The 0.3 um drain contact held less Metal1 than the minimum area (M1.d). A
+   Metal1 pad is added on it.
+
+Capacitors placed in the wrong units
+   Some of the generators' cells carry no magscale line and count in 0.01 um,
+   which put the MIM capacitors in the wrong place (M5.b). The script now reads
+   the scale of each cell.
+
+DAC reference shorted to ground
+   A spare cell at a row end tied its dummy gate to the idac spine, and spare
+   cells inside a row left parts of the gate chain floating. The gates of a
+   row are now tied at both ends to the first and last real cell, and the
+   script stops if any part of a row's gate chain reaches neither end.
+
+Drain join of an odd finger count
+   Stage 5 has seven fingers a unit, and its drain join started from a source
+   column. The join now runs from drain column to drain column.
+
+Coupling between opposite outputs
+   With spines of opposite polarity side by side, each stage's input coupled
+   to its inverted output (27.7 fF from inp to o1n, about 8 fF in the later
+   stages), and the extracted chain reached only 1.12 GHz at tt. Each half of
+   a pair now takes its gate from one side and sends its drain to the other,
+   so each side carries only p or only n nets, and the chain reaches 1.49 GHz.
+
+Floating resistor body
+   The merged netlist left each rppd body as a node of its own with only a
+   capacitance to ground, and the operating point failed with a singular
+   matrix. The merge splits the body capacitance between the two ends.
+
+Per-finger extraction reads a slow chain
+   Magic extracts each finger as a device of its own. Simulated as extracted,
+   the chain reached only 0.89 GHz at tt with the same wiring capacitance,
+   against 1.49 GHz with one device for each drawn unit. The kit's PSP
+   parameters divide the outer fringe capacitance by the finger count
+   (cfrw = 2e-16/ng), so twelve 1.45 um fingers as separate devices showed
+   21.3 fF of gate capacitance against 15.0 fF as one 12-finger device (tt,
+   1 GHz). The benches therefore simulate ``make layout``'s merged netlist,
+   which keeps the schematic's devices (182, from 2,498 extracted fingers)
+   with their drawn junction areas and Magic's 3.39 pF of wiring capacitance.
+   Which of the two the silicon follows has not been measured here.
+
+Power sweep
+-----------
+
+Each figure printed twice
+   ``meas`` prints its own line in volts, which the sign-off read as a second
+   value under the millivolt name. The sweep now measures into a volt name
+   and prints the millivolt figure on its own.
+
+Analysis time read from the wall clock
+   ngspice's ``rusage time`` in this build measures the wall clock, so a run
+   sharing its core read 16.3 s of analysis against 6.7 s of CPU time. The
+   sweep script samples each simulation's CPU time from /proc every 5 s
+   instead, which can read up to 5 s low.
+
+Stale value after a failed measure
+   A failed ``meas`` left the last level's value in place, and the next
+   level would have been printed with it. The sweep clears the value before
+   each measure, so a failure prints an empty figure and voids the run.
+

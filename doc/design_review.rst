@@ -157,7 +157,8 @@ not yet met, or not yet built, it stands in ``signoff/pending``.
      - An NMOS grounds RFIN while SHORT is asserted, where the impedance is
        25 ohm.
      - Project row cal_carrier_offset at tt and ss_hot, and the carrier left
-       at the chain input that the input_net bench prints.
+       at the chain input that the input_net bench prints
+       (cal_carrier_left_db, 21 dB or more below its level while detecting).
    * - DR-17
      - Magic extracts one device per finger, about 1,950 for the chain, which
        makes every step about six times dearer, and merging all parallel
@@ -210,4 +211,6 @@ not yet met, or not yet built, it stands in ``signoff/pending``.
      - Minor
      - The sweep keeps its top points with the switch in, and the datasheet
        states the maximum input.
-     - ``make sweep`` up to +5 dBm. The datasheet is not written yet.
+     - ``make sweep`` up to +5 dBm, and the figures rfin_symmetry_m7dbm_db
+       and rfin_symmetry_p5dbm_db of the input_net bench. The datasheet is
+       not written yet.

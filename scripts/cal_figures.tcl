@@ -12,8 +12,6 @@ proc figures {settle path} {
     # Time the calibration and read the trim
     set calibration [measure::calibration $table]
     set done [dict get $calibration done]
-    measure::figure done_us [dict get $calibration done_us]
-    measure::figure code [dict get $calibration code] %d
 
     # Find the residual from the test tone
     set tone [measure::first_crossing $times [measure::column $table v(tone_amp)] 1e-9 rise]
@@ -25,20 +23,26 @@ proc figures {settle path} {
     set vout [measure::difference [measure::column $table v(xcore.o6p)] [measure::column $table v(xcore.o6n)]]
 
     # Check the tone reaches 0.5 mV at the chain input
-    set window {}
+    # The peak is taken rather than the swing, because a run may stop half a tone period after it starts.
+    set peak 0.0
     foreach t $times v $vin {
         if {$t >= $after} {
-            lappend window $v
+            set peak [expr {max($peak, abs($v))}]
         }
     }
-    set swing [expr {[tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}]
-    if {$swing < 1e-3} {
-        measure::fail "the tone swings [format %.3g [expr {$swing * 1e3}]] mV peak to peak at the chain input, under 1 mV"
+    if {$peak < 0.5e-3} {
+        measure::fail "the tone reaches [format %.3g [expr {$peak * 1e3}]] mV at the chain input, under 0.5 mV"
     }
 
+    # Print the figures once all are found
     set residual [measure::residual_offset $times $vin $vout $after]
+    measure::figure done_us [dict get $calibration done_us]
+    measure::figure code [dict get $calibration code] %d
     measure::figure residual_offset_mv [expr {$residual * 1e3}]
     measure::figure residual_offset_abs_mv [expr {abs($residual) * 1e3}]
 }
 
-measure::main cal_figures cal.dat [list figures $settle]
+# Run on a data file unless sourced by a bench
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    measure::main cal_figures cal.dat [list figures $settle]
+}
