@@ -321,3 +321,90 @@ Stale value after a failed measure
    level would have been printed with it. The sweep clears the value before
    each measure, so a failure prints an empty figure and voids the run.
 
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench ran once at the crossings of the specification's
+ranges, from ``signoff/crossings/crossings.toml`` (``make crossings``, outside
+CI). The benches that load the whole chain ran on the extracted chain, while
+dac, sar_loop and input_net use the schematics of the DAC and of stages 1
+and 2. The crossing corners are ff at 85 C and
+1.08 V (ff_hot_low), ss at -40 C and 1.32 V (ss_cold_high), ff MOS with
+resistors and capacitors at wcs (ff_wcs) and ss MOS with them at bcs
+(ss_bcs), the last two at 27 C and 1.2 V. Every block worked at every
+crossing, and every row that reads these benches was met, so no case needed
+a row of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_cold_high
+     - ff_wcs
+     - ss_bcs
+   * - Chain bandwidth (GHz, chain_ac)
+     - 1.53
+     - 1.42
+     - 1.49
+     - 1.46
+   * - Gain servo phase margin (deg, stab)
+     - 77
+     - 70
+     - 70
+     - 77
+   * - Rectifier servo phase margin (deg, stab)
+     - 64
+     - 61
+     - 59
+     - 66
+   * - Smallest tail margin over V_DSAT (mV, headroom)
+     - 115
+     - 337
+     - 271
+     - 178
+   * - rect0 share of full output at -7 dBm (rect)
+     - 0.22
+     - 0.24
+     - 0.23
+     - 0.23
+   * - Noise seen by the latch (uV rms, noise, .noise estimate)
+     - 31
+     - 23
+     - 24
+     - 31
+   * - S11 at 900 MHz (dB, input_net)
+     - -17.8
+     - -16.6
+     - -18.4
+     - -18.4
+   * - Carrier left at the chain input while calibrating (dB, input_net)
+     - -21.4
+     - -23.5
+     - -23.1
+     - -21.8
+   * - DAC span (mV, dac)
+     - 9.89
+     - 9.89
+     - 10.87
+     - 8.88
+   * - DAC step error at the MSB carry (uV, dac)
+     - 4.2
+     - 7.0
+     - 4.5
+     - 6.4
+   * - Calibration loop code for a 25 LSB offset (sar_loop, 39 expected)
+     - 39
+     - 39
+     - 39
+     - 39
+   * - Latch delay (ns, cmp)
+     - 1.33
+     - 0.93
+     - 1.00
+     - 1.28
+
+The ff_hot_low run also shows the RFIN shunt at its weakest while detecting:
+at +5 dBm the negative half wave at rfin is 2.6 dB below the positive one
+(rfin_symmetry_p5dbm_db), against at most 0.014 dB at -7 dBm.
+

@@ -127,8 +127,8 @@ not yet met, or not yet built, it stands in ``signoff/pending``.
      - Minor
      - At ss_cold the servo settles near 12 to 14 uA/um with about 0.19 V left
        for the tail. ss_hot at 1.08 V, with 0.13 V, is the tighter case.
-     - Row detect_corners, and the run at the crossings of the ranges, which
-       is not yet made.
+     - Row detect_corners, project row tail_headroom, and the run at the
+       crossings of the ranges recorded in the design notes.
    * - DR-14
      - A 0.2 ns maximum step let the gear method damp a small signal in every
        stage. VOUT at -57.5 dBm was 30.5 mV with 0.2 ns against 57.0 mV with
