@@ -305,6 +305,145 @@ Per-finger extraction reads a slow chain
 Power sweep
 -----------
 
+Time step of the RF runs
+   The first cut ran its RF transients with a 0.2 ns maximum step (detect)
+   and 0.5 ns (the carrier calibration), and the gear method damped a small
+   signal in every stage. Design review DR-14 found VOUT at -57.5 dBm at
+   30.5 mV with 0.2 ns against 57.0 mV with 0.05 ns, a 1 dB range that looked
+   like 44 dB at ss_hot, and -37.5 dBm reading 0.24 dB low. Every RF transient
+   (detect, the carrier calibration and the sweep) now uses 0.05 ns. The
+   sweep bench at tt on the first-cut cells, run again with 0.025 ns
+   (``signoff sim ... sweep --corner tt --at part=0`` and ``part=7``, with
+   ``max_step=0.025n`` for the finer runs), moved VOUT by less than 0.2 dB at
+   the lowest and the highest level:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Level
+        - 0.05 ns
+        - 0.025 ns
+        - Change
+      * - -65 dBm
+        - 19.78 mV
+        - 19.99 mV
+        - 0.026 dB
+      * - -62.5 dBm
+        - 28.10 mV
+        - 28.49 mV
+        - 0.048 dB
+      * - -60 dBm
+        - 40.58 mV
+        - 41.20 mV
+        - 0.077 dB
+      * - -57.5 dBm
+        - 57.08 mV
+        - 57.89 mV
+        - 0.100 dB
+      * - +5 dBm
+        - 534.27 mV
+        - 535.03 mV
+        - 0.094 dB
+
+   The change is taken over the slope of that sweep (8.05 mV/dB). With the
+   RFIN shunt in, +5 dBm moved by 0.092 dB. The first cut's carrier residual
+   read 0.257 mV (code 62) with 0.05 ns as it had with 0.5 ns, so that miss
+   was not numerical.
+
+
+Sweep results
+   ``make sweep`` steps a 900 MHz tone from 50 ohm through -65 to +5 dBm in
+   2.5 dB steps with the trim held at code 64, fits a line from -40 to
+   -15 dBm and reports the widest span around it within 1 dB. The runs are
+   noiseless and have no residual offset, so the bottom of each span is the
+   chain's gain alone. Where the span reaches -65 dBm, the error stays within
+   1 dB to the end of the sweep, and the true low end lies further down. The
+   extracted chain was swept with ``make sweep SWEEP_CORES=4`` and the
+   schematic with ``tclsh scripts/sweep.tcl ... --schematic``, both on the
+   circuit as it now stands. The schematic no longer carries the estimated
+   wire loads, which were removed when the chain was drawn. The first-cut
+   rows are the same sweep on the first cut's schematic, with the RFIN shunt
+   already in.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist
+        - Corner
+        - Slope
+        - 1 dB low end
+        - 1 dB high end
+        - Span
+      * - Extracted chain
+        - tt
+        - 7.92 mV/dB
+        - -63.4 dBm
+        - +3.2 dBm
+        - 66.5 dB
+      * - Extracted chain
+        - ss_hot
+        - 8.08 mV/dB
+        - -65 dBm or lower
+        - +0.2 dBm
+        - 65.2 dB or more
+      * - Extracted chain
+        - ss_cold
+        - 7.30 mV/dB
+        - -65 dBm or lower
+        - +1.5 dBm
+        - 66.5 dB or more
+      * - Extracted chain
+        - ff_cold
+        - 7.46 mV/dB
+        - -59.8 dBm
+        - +5 dBm or higher
+        - 64.8 dB or more
+      * - Schematic
+        - tt
+        - 8.02 mV/dB
+        - -63.1 dBm
+        - +2.7 dBm
+        - 65.7 dB
+      * - Schematic
+        - ss_hot
+        - 8.19 mV/dB
+        - -65 dBm or lower
+        - -0.6 dBm
+        - 64.5 dB or more
+      * - Schematic
+        - ss_cold
+        - 7.45 mV/dB
+        - -65 dBm or lower
+        - +0.8 dBm
+        - 65.8 dB or more
+      * - Schematic
+        - ff_cold
+        - 7.56 mV/dB
+        - -59.2 dBm
+        - +5 dBm or higher
+        - 64.2 dB or more
+      * - First-cut schematic
+        - tt
+        - 8.05 mV/dB
+        - -60.1 dBm
+        - +0.1 dBm
+        - 60.2 dB
+      * - First-cut schematic
+        - ss_hot
+        - 8.46 mV/dB
+        - -62.6 dBm
+        - -3.6 dBm
+        - 59.1 dB
+
+   Every corner holds 1 dB from -59 dBm to 0 dBm or beyond, so the top of the
+   range, which the review had at -3.6 dBm at ss_hot for the first cut, now
+   clears -7 dBm by at least 6 dB. The top points include the RFIN shunt's
+   clipping of the negative half wave above -7 dBm (see RFIN shunt while
+   detecting). The worst error inside -40 to -15 dBm on the extracted chain is
+   0.09 dB (ss_cold, -22.5 dBm). A corner takes 7 to 12 minutes of wall time
+   on 8 cores, set by its slowest run, one of the two parts between -15 and
+   +2.5 dBm.
+
 Each figure printed twice
    ``meas`` prints its own line in volts, which the sign-off read as a second
    value under the millivolt name. The sweep now measures into a volt name
