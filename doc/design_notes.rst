@@ -73,7 +73,9 @@ Bandwidth short of margin before drawing
    10 percent low at ff_cold, so more neutralisation shows up as gain
    peaking at ss_hot while ff_cold stays the slowest corner. chain_ac now
    gives 1.60 GHz at tt and 1.42 to 1.67 GHz over the four corners, with a
-   0.7 dB peak near 1.1 GHz at ss_hot and none at tt or ff_cold.
+   0.7 dB peak near 1.1 GHz at ss_hot and none at tt or ff_cold. Drawn and
+   extracted, the chain reaches 1.49 GHz at tt and 1.40 GHz at ss_cold, its
+   slowest corner (``signoff run signoff/pld_chain.toml``).
 
 Bias current over budget
    The bias block drew 1.05 mA at ff_cold. The common-mode replica now has one
