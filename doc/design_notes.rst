@@ -292,6 +292,12 @@ Floating resistor body
    capacitance to ground, and the operating point failed with a singular
    matrix. The merge splits the body capacitance between the two ends.
 
+Block benches without their subcircuits
+   Once pld_chain became the listed cell, the crossings run stopped the dac,
+   sar_loop and input_net benches with "unknown subckt", because they place
+   the DAC or stage 1 on their own and the children of a listed cell no
+   longer reach a bench. Each now includes the schematic it places.
+
 Per-finger extraction reads a slow chain
    Magic extracts each finger as a device of its own. Simulated as extracted,
    the chain reached only 0.89 GHz at tt with the same wiring capacitance,
