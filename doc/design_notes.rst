@@ -460,8 +460,9 @@ Each figure printed twice
 Analysis time read from the wall clock
    ngspice's ``rusage time`` in this build measures the wall clock, so a run
    sharing its core read 16.3 s of analysis against 6.7 s of CPU time. The
-   sweep script samples each simulation's CPU time from /proc every 5 s
-   instead, which can read up to 5 s low.
+   sweep script runs each corner's ``signoff sim`` under GNU time and prints
+   its wall time and core-minutes, as ``make test`` does for each
+   configuration.
 
 Stale value after a failed measure
    A failed ``meas`` left the last level's value in place, and the next

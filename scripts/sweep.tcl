@@ -3,8 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] logfit.tcl]
 
 namespace eval sweep {
-    variable ticks ""
-    variable cpu [dict create]
     variable first_dbm -65.0
     variable step_db 2.5
     variable level_count 29
@@ -165,8 +163,10 @@ proc sweep::simulate {options corner corner_out} {
     for {set part 0} {$part < [part_count]} {incr part} {
         lappend parts $part
     }
-    set command [list {*}[dict get $options signoff] sim [dict get $options config] sweep \
-        --corner $corner --at part=[join $parts ,] -j [dict get $options cores] --out $corner_out]
+    set times $corner_out.time
+    set command [list /usr/bin/time -f "%e %U %S" -o $times {*}[dict get $options signoff] sim \
+        [dict get $options config] sweep --corner $corner --at part=[join $parts ,] \
+        -j [dict get $options cores] --out $corner_out]
     if {[dict get $options schematic]} {
         lappend command --schematic
     }
@@ -174,12 +174,12 @@ proc sweep::simulate {options corner corner_out} {
     flush stdout
 
     # Clear old runs first, so that none of them is taken as finished
-    file delete -force $corner_out
+    file delete -force $corner_out $times
+    file mkdir [file dirname $times]
 
     # Relay signoff's output, and name each run as its log completes
     variable finished 0
     variable reported {}
-    variable cpu [dict create]
     variable poll_id
     set channel [open |[list {*}$command 2>@1] r]
     fconfigure $channel -blocking 0
@@ -192,6 +192,19 @@ proc sweep::simulate {options corner corner_out} {
     if {[catch {close $channel} message]} {
         fail "signoff sim failed at $corner: $message"
     }
+
+    # Report the corner's wall time and the CPU time of all its simulations
+    if {![file readable $times]} {
+        fail "no time record $times from /usr/bin/time"
+    }
+    set channel [open $times r]
+    set fields [lindex [split [string trim [read $channel]] \n] end]
+    close $channel
+    if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 1]] || ![string is double -strict [lindex $fields 2]]} {
+        fail "$times holds '$fields', not wall, user and system seconds"
+    }
+    lassign $fields wall user system
+    puts [format "sweep: %s: %.1f minutes, %.1f core-minutes" $corner [expr {$wall / 60.0}] [expr {($user + $system) / 60.0}]]
 }
 
 proc sweep::relay {channel corner} {
@@ -206,7 +219,6 @@ proc sweep::relay {channel corner} {
 
 proc sweep::poll {corner corner_out {again 1}} {
     variable reported
-    sample_cpu $corner_out
     foreach folder [lsort [glob -nocomplain -type d [file join $corner_out spec sweep *]]] {
         set log [file join $folder run.log]
         if {$folder in $reported || ![file readable $log]} {
@@ -226,50 +238,11 @@ proc sweep::poll {corner corner_out {again 1}} {
     }
 }
 
-# Sample the CPU time of each running simulation from /proc
-#
-# ngspice here prints its analysis time by the wall clock, so the CPU time is
-# read from the process while it runs. The last sample comes up to one poll
-# interval (5 s) before the process ends, so the figure can be that much low.
-proc sweep::sample_cpu {corner_out} {
-    variable cpu
-    variable ticks
-    if {$ticks eq ""} {
-        return
-    }
-    set root [file normalize $corner_out]
-    foreach stat [glob -nocomplain {/proc/[0-9]*/stat}] {
-        set process [file dirname $stat]
-        if {[catch {
-            set channel [open $process/cmdline r]
-            set command [split [string trimright [read $channel] \0] \0]
-            close $channel
-            set channel [open $stat r]
-            set fields [read $channel]
-            close $channel
-        }]} {
-            continue
-        }
-        set deck [lindex $command end]
-        if {[file tail [lindex $command 0]] ne "ngspice" || ![string match $root/* $deck]} {
-            continue
-        }
-
-        # Skip the process name, which may hold spaces, to its closing parenthesis
-        set rest [string range $fields [string last ")" $fields]+2 end]
-        set seconds [expr {([lindex $rest 11] + [lindex $rest 12]) / double($ticks)}]
-        dict set cpu [file dirname $deck] $seconds
-    }
-}
-
 proc sweep::report_table {corner result} {
-    variable cpu
     puts "sweep: $corner: runs"
-    puts "  part  CPU (s)  wall (s)  folder"
+    puts "  part  analysis (s)  folder"
     dict for {part run} [dict get $result runs] {
-        set folder [file normalize [dict get $run folder]]
-        set cpu_text [expr {[dict exists $cpu $folder] ? [format %.0f [dict get $cpu $folder]] : "n/a"}]
-        puts [format "  %4d  %7s  %8.0f  %s" $part $cpu_text [dict get $run wall_s] [dict get $run folder]]
+        puts [format "  %4d  %12.0f  %s" $part [dict get $run wall_s] [dict get $run folder]]
     }
     puts "sweep: $corner: VOUT"
     puts "  level (dBm)  VOUT (mV)"
@@ -335,13 +308,6 @@ proc sweep::main {arguments} {
     }
     if {![string is integer -strict [dict get $options cores]] || [dict get $options cores] < 1} {
         usage
-    }
-
-    # Read the clock tick for the CPU samples
-    if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} {
-        puts "sweep: no clock tick from getconf, so the CPU time is not sampled"
-    } else {
-        set ::sweep::ticks $ticks
     }
 
     # Sweep each corner, then fit it
