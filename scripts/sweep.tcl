@@ -1,6 +1,6 @@
 # Transistor power sweep
 
-source [file join [file dirname [file normalize [info script]]] logfit.tcl]
+source [file join [file dirname [file normalize [info script]]] log_fit.tcl]
 
 namespace eval sweep {
     variable first_dbm -65.0
@@ -100,7 +100,7 @@ proc sweep::read_run {folder} {
         if {[regexp {^vout_(\w+)_mv\s*=(.*)$} $line -> label value]} {
             set value [string trim $value]
             set dbm [level_of $label]
-            if {![logfit::number $value]} {
+            if {![log_fit::number $value]} {
                 fail "$log: '$value' at $label is not a number"
             }
             if {[dict exists $outputs $dbm]} {
@@ -118,7 +118,7 @@ proc sweep::read_run {folder} {
     if {[lsort -real [dict keys $outputs]] ne [lsort -real $expected]} {
         fail "$log holds levels {[dict keys $outputs]} for part $part, not {$expected}"
     }
-    if {![logfit::number $wall_s]} {
+    if {![log_fit::number $wall_s]} {
         fail "$log gives no analysis time"
     }
     return [dict create part $part outputs $outputs wall_s $wall_s]
@@ -320,7 +320,7 @@ proc sweep::main {arguments} {
             set result [collect $corner_out]
             report_table $corner $result
             write_points [file join $corner_out sweep.dat] [dict get $result points]
-            report_fit $corner [logfit::fit [dict get $result points]]
+            report_fit $corner [log_fit::fit [dict get $result points]]
         } message]} {
             puts "sweep: $corner: failed: [regsub {^sweep: } $message {}]"
             lappend failed $corner

@@ -6,10 +6,10 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set scripts [file join [file dirname $here] scripts]
 set cases [file join $here cases]
-source [file join $scripts logfit.tcl]
+source [file join $scripts log_fit.tcl]
 source [file join $scripts sweep.tcl]
 
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] pld_logfit_[pid]]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] pld_log_fit_[pid]]
 file mkdir $scratch
 
 # Known answers of the synthetic laws
@@ -17,26 +17,44 @@ file mkdir $scratch
 # points and the interpolated ends are exact. Signed errors are listed as
 # dBm and dB pairs.
 set known_answers {
-    logfit_ideal.dat {
+    log_fit_ideal.dat {
         slope 8.0 low -58.83333333333333 high -3.0 span 55.83333333333333
         low_open 0 high_open 0 errors {-65 5.625 -60 1.875 -2.5 -1.25 5 -5.0}
     }
-    logfit_low_break.dat {
+    log_fit_low_break.dat {
         slope 8.0 low -51.0 high 5.0 span 56.0
         low_open 0 high_open 1 errors {-65 -15.0 -52.5 -2.5 5 0.0}
     }
-    logfit_high_break.dat {
+    log_fit_high_break.dat {
         slope 8.0 low -65.0 high -8.0 span 57.0
         low_open 1 high_open 0 errors {-65 0.0 -7.5 1.25 5 7.5}
+    }
+    log_fit_pure.dat {
+        slope 8.0 low -65.0 high 5.0 span 70.0
+        low_open 1 high_open 1 errors {-65 0.0 -27.5 0.0 5 0.0}
+    }
+    log_fit_two_spans_low.dat {
+        slope 8.0 low -65.0 high -11.5 span 53.5
+        low_open 1 high_open 0 errors {-12.5 0.0 -10 2.5 -7.5 0.0}
+    }
+    log_fit_two_spans_high.dat {
+        slope 8.0 low -48.5 high 5.0 span 53.5
+        low_open 0 high_open 1 errors {-52.5 0.0 -50 2.5 -47.5 0.0}
+    }
+    log_fit_window_break.dat {
+        slope 8.0 low -65.0 high -28.772727272727273 span 36.22727272727273
+        low_open 1 high_open 0 errors {-30 -0.22727272727272727 -27.5 2.272727272727273}
     }
 }
 
 # List where a fit in an interpreter departs from the known answers
-proc misses {interpreter} {
+# With reversed set, each sweep is given with the power falling.
+proc misses {interpreter {reversed 0}} {
     set found {}
     foreach {name expected} $::known_answers {
         set path [file join $::cases $name]
-        if {[catch {interp eval $interpreter "logfit::fit \[logfit::read_points [list $path]\]"} result]} {
+        set order [expr {$reversed ? "lreverse" : "lindex"}]
+        if {[catch {interp eval $interpreter "log_fit::fit \[$order \[log_fit::read_points [list $path]\]\]"} result]} {
             lappend found "$name: $result"
             continue
         }
@@ -67,7 +85,7 @@ proc misses {interpreter} {
 }
 
 # Run the fit from the command line
-proc run_logfit {script path} {
+proc run_log_fit {script path} {
     set status [catch {exec tclsh $script $path 2>@1} output]
     set figures [dict create]
     foreach line [split $output \n] {
@@ -81,58 +99,73 @@ proc run_logfit {script path} {
 # Load a copy of the fit with a deliberate test bug
 proc planted {patch} {
     set copy [file join $::scratch [file rootname [file tail $patch]].tcl]
-    exec patch -s -o $copy [file join $::scripts logfit.tcl] [file join $::cases $patch]
+    exec patch -s -o $copy [file join $::scripts log_fit.tcl] [file join $::cases $patch]
     set interpreter [interp create]
     $interpreter eval [list source $copy]
     return $interpreter
 }
 
-test logfit-known {the synthetic laws give back their slope, ends, span and signed errors} -body {
+test log_fit-known {the synthetic laws give back their slope, ends, span and signed errors} -body {
     misses {}
 } -result {}
 
-test logfit-command {the command prints the ideal law's figures} -body {
-    lassign [run_logfit [file join $scripts logfit.tcl] [file join $cases logfit_ideal.dat]] status figures
+test log_fit-falling-power {the same sweeps with the power falling give the same answers} -body {
+    misses {} 1
+} -result {}
+
+test log_fit-command {the command prints the ideal law's figures} -body {
+    lassign [run_log_fit [file join $scripts log_fit.tcl] [file join $cases log_fit_ideal.dat]] status figures
+    list $status [dict get $figures slope_mv_db] [dict get $figures dr_low_dbm] \
+        [dict get $figures dr_high_dbm] [dict get $figures dr_db]
+} -result {0 8 -58.8333 -3 55.8333}
+
+test log_fit-command-falling-power {the command reads a sweep with the power falling} -body {
+    set path [file join $scratch ideal_falling_power.dat]
+    set channel [open $path w]
+    foreach point [lreverse [log_fit::read_points [file join $cases log_fit_ideal.dat]]] {
+        puts $channel [join $point " "]
+    }
+    close $channel
+    lassign [run_log_fit [file join $scripts log_fit.tcl] $path] status figures
     list $status [dict get $figures slope_mv_db] [dict get $figures dr_low_dbm] \
         [dict get $figures dr_high_dbm] [dict get $figures dr_db]
 } -result {0 8 -58.8333 -3 55.8333}
 
 # Check every bad sweep fails, through the procedures and the command
 foreach {name pattern} {
-    logfit_not_number.dat {'n/a' is not a number}
-    logfit_missing_column.dat {1 fields, not a level and an output}
-    logfit_repeated_level.dat {level -30.0 dBm is repeated}
-    logfit_out_of_order.dat {level -30.0 dBm follows -27.5 dBm, out of order}
-    logfit_falling.dat {output falls from 630.0 at 2.5 dBm to 620.0 at 5.0 dBm}
-    logfit_few_points.dat {2 points in the fit window}
-    logfit_window_break.dat {error at -27.5 dBm is 2.273 dB, inside the fit window}
-    logfit_short_range.dat {does not cover the fit window}
-    logfit_empty.dat {holds no points}
-    logfit_absent.dat {cannot read}
+    log_fit_not_number.dat {'n/a' is not a number}
+    log_fit_missing_column.dat {1 fields, not a level and an output}
+    log_fit_repeated_level.dat {level -30.0 dBm is repeated}
+    log_fit_out_of_order.dat {level -30.0 dBm follows -27.5 dBm, out of order}
+    log_fit_falling.dat {output falls from 630.0 at 2.5 dBm to 620.0 at 5.0 dBm}
+    log_fit_few_points.dat {2 points in the fit window}
+    log_fit_short_range.dat {does not cover the fit window}
+    log_fit_empty.dat {holds no points}
+    log_fit_absent.dat {cannot read}
 } {
-    test logfit-fails-[file rootname $name] "$name fails" -body {
-        set status [catch {logfit::fit [logfit::read_points [file join $cases $name]]} message options]
+    test log_fit-fails-[file rootname $name] "$name fails" -body {
+        set status [catch {log_fit::fit [log_fit::read_points [file join $cases $name]]} message options]
         list $status [dict get $options -errorcode] [string match *$pattern* $message]
-    } -result {1 LOGFIT 1}
+    } -result {1 LOG_FIT 1}
 
-    test logfit-command-fails-[file rootname $name] "$name exits non-zero with no figures" -body {
-        lassign [run_logfit [file join $scripts logfit.tcl] [file join $cases $name]] status figures
+    test log_fit-command-fails-[file rootname $name] "$name exits non-zero with no figures" -body {
+        lassign [run_log_fit [file join $scripts log_fit.tcl] [file join $cases $name]] status figures
         list $status [dict size $figures]
     } -result {1 0}
 }
 
-test logfit-fails-flat {a flat window has no slope} -body {
+test log_fit-fails-flat {a flat window has no slope} -body {
     set points {}
     foreach dbm {-45 -40 -35 -30 -25 -20 -15 -10} {
         lappend points [list $dbm 100.0]
     }
-    catch {logfit::fit $points} message
+    catch {log_fit::fit $points} message
     set message
-} -result {logfit: the fitted slope is 0.0, not positive}
+} -result {log_fit: the fitted slope is 0.0, not positive}
 
 # Check the known answers catch planted bugs
-foreach patch {logfit_double_slope.patch logfit_half_error.patch logfit_swapped_sign.patch} {
-    test logfit-planted-[file rootname $patch] "the known answers catch $patch" -body {
+foreach patch {log_fit_double_slope.patch log_fit_half_error.patch log_fit_swapped_sign.patch log_fit_first_span.patch} {
+    test log_fit-planted-[file rootname $patch] "the known answers catch $patch" -body {
         set interpreter [planted $patch]
         set found [misses $interpreter]
         interp delete $interpreter
@@ -214,7 +247,7 @@ proc write_corner {name parts} {
 test sweep-collect {a whole corner gives the fit its 29 points} -body {
     set result [sweep::collect [write_corner whole {0 1 2 3 4 5 6 7}]]
     set points [dict get $result points]
-    set fit [logfit::fit $points]
+    set fit [log_fit::fit $points]
     list [llength $points] [lindex $points 0] [lindex $points end] [dict get $fit slope]
 } -result {29 {-65.0 40.0} {5.0 600.0} 8.0}
 

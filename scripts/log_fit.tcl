@@ -1,14 +1,14 @@
 # Log-conformance fit
 
-namespace eval logfit {
+namespace eval log_fit {
     namespace export read_points fit
 }
 
-proc logfit::fail {message} {
-    return -code error -errorcode {LOGFIT} "logfit: $message"
+proc log_fit::fail {message} {
+    return -code error -errorcode {LOG_FIT} "log_fit: $message"
 }
 
-proc logfit::number {text} {
+proc log_fit::number {text} {
     if {![string is double -strict $text]} {
         return 0
     }
@@ -17,7 +17,7 @@ proc logfit::number {text} {
 }
 
 # Read dBm and VOUT pairs, one a line
-proc logfit::read_points {path} {
+proc log_fit::read_points {path} {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -50,12 +50,14 @@ proc logfit::read_points {path} {
     return $points
 }
 
-# Check that levels rise and the output never falls
-proc logfit::check_points {points} {
+# Put the points in rising power and check the output rises with it
+#
+# A sweep may come in either order. Levels must move the same way
+# throughout, and the output must never fall as the power rises.
+proc log_fit::order_points {points} {
     if {[llength $points] == 0} {
         fail "no points"
     }
-    set previous ""
     foreach point $points {
         if {[llength $point] != 2} {
             fail "point '$point' is not a level and an output"
@@ -64,6 +66,13 @@ proc logfit::check_points {points} {
         if {![number $dbm] || ![number $vout]} {
             fail "point '$point' is not a pair of numbers"
         }
+    }
+    if {[llength $points] > 1 && [lindex $points 0 0] > [lindex $points end 0]} {
+        set points [lreverse $points]
+    }
+    set previous ""
+    foreach point $points {
+        lassign $point dbm vout
         if {$previous ne ""} {
             lassign $previous last_dbm last_vout
             if {$dbm == $last_dbm} {
@@ -78,6 +87,7 @@ proc logfit::check_points {points} {
         }
         set previous $point
     }
+    return $points
 }
 
 # Find where the error leaves the limit between two points
@@ -86,7 +96,7 @@ proc logfit::check_points {points} {
 # the last point inside and the first point outside is the same as joining
 # the two outputs by a straight line and crossing it with the fitted line
 # moved by the limit towards the outside point.
-proc logfit::crossing {inside outside limit} {
+proc log_fit::crossing {inside outside limit} {
     lassign $inside dbm_in error_in
     lassign $outside dbm_out error_out
     set bound [expr {$error_out > 0 ? $limit : -$limit}]
@@ -94,14 +104,14 @@ proc logfit::crossing {inside outside limit} {
     return [expr {$dbm_in + $fraction * ($dbm_out - $dbm_in)}]
 }
 
-# Fit the log law and find the span within the limit
+# Fit the log law and find the widest span within the limit
 #
 # Returns a dict: slope and intercept of the line (output unit per dB),
-# errors as {dBm error_db} pairs, low and high ends of the span, its width,
-# and low_open or high_open where the span runs to the end of the sweep
-# without crossing the limit.
-proc logfit::fit {points {window_low -40.0} {window_high -15.0} {limit 1.0} {minimum_points 3}} {
-    check_points $points
+# errors as {dBm error_db} pairs in rising power, low and high ends of the
+# widest contiguous span whose error stays within the limit, its width, and
+# low_open or high_open where that span runs to the end of the sweep.
+proc log_fit::fit {points {window_low -40.0} {window_high -15.0} {limit 1.0} {minimum_points 3}} {
+    set points [order_points $points]
     set tolerance 1e-9
 
     # Check the sweep reaches both ends of the window
@@ -156,53 +166,56 @@ proc logfit::fit {points {window_low -40.0} {window_high -15.0} {limit 1.0} {min
         lappend errors [list $dbm [expr {($vout - ($intercept + $slope * $dbm)) / $slope}]]
     }
 
-    # Check the window itself holds the limit
-    foreach index $window {
-        lassign [lindex $errors $index] dbm error
-        if {abs($error) > $limit} {
-            fail "the error at $dbm dBm is [format %.3f $error] dB, inside the fit window"
-        }
-    }
-
-    # Walk down from the window to the first point past the limit
-    set low_index [lindex $window 0]
-    while {$low_index > 0 && abs([lindex $errors $low_index-1 1]) <= $limit} {
-        incr low_index -1
-    }
-    if {$low_index == 0} {
-        set low [lindex $errors 0 0]
-        set low_open 1
-    } else {
-        set low [crossing [lindex $errors $low_index] [lindex $errors $low_index-1] $limit]
-        set low_open 0
-    }
-
-    # Walk up from the window likewise
+    # Find each run of points within the limit and the span it stands for
     set last [expr {[llength $errors] - 1}]
-    set high_index [lindex $window end]
-    while {$high_index < $last && abs([lindex $errors $high_index+1 1]) <= $limit} {
-        incr high_index
+    set best {}
+    set index 0
+    while {$index <= $last} {
+        if {abs([lindex $errors $index 1]) > $limit} {
+            incr index
+            continue
+        }
+        set first $index
+        while {$index < $last && abs([lindex $errors $index+1 1]) <= $limit} {
+            incr index
+        }
+        if {$first == 0} {
+            set low [lindex $errors 0 0]
+            set low_open 1
+        } else {
+            set low [crossing [lindex $errors $first] [lindex $errors $first-1] $limit]
+            set low_open 0
+        }
+        if {$index == $last} {
+            set high [lindex $errors end 0]
+            set high_open 1
+        } else {
+            set high [crossing [lindex $errors $index] [lindex $errors $index+1] $limit]
+            set high_open 0
+        }
+
+        # Keep the widest, and the lower one of two equal spans
+        if {$best eq "" || $high - $low > [dict get $best span] + $tolerance} {
+            set best [dict create low $low high $high span [expr {$high - $low}] \
+                low_open $low_open high_open $high_open]
+        }
+        incr index
     }
-    if {$high_index == $last} {
-        set high [lindex $errors end 0]
-        set high_open 1
-    } else {
-        set high [crossing [lindex $errors $high_index] [lindex $errors $high_index+1] $limit]
-        set high_open 0
+    if {$best eq ""} {
+        fail "no level lies within $limit dB of the fitted line"
     }
 
-    return [dict create slope $slope intercept $intercept errors $errors \
-        low $low high $high span [expr {$high - $low}] low_open $low_open high_open $high_open]
+    return [dict merge [dict create slope $slope intercept $intercept errors $errors] $best]
 }
 
 # Print the fit of a sweep file with VOUT in mV
-proc logfit::main {arguments} {
+proc log_fit::main {arguments} {
     if {[llength $arguments] != 1} {
-        puts stderr "usage: tclsh logfit.tcl SWEEP"
+        puts stderr "usage: tclsh log_fit.tcl SWEEP"
         exit 2
     }
     set path [lindex $arguments 0]
-    puts stderr "logfit: reading $path"
+    puts stderr "log_fit: reading $path"
     if {[catch {
         set result [fit [read_points $path]]
     } message]} {
@@ -210,11 +223,11 @@ proc logfit::main {arguments} {
         exit 1
     }
     foreach pair [dict get $result errors] {
-        puts stderr [format "logfit: %7.2f dBm  %+7.3f dB" {*}$pair]
+        puts stderr [format "log_fit: %7.2f dBm  %+7.3f dB" {*}$pair]
     }
     foreach side {low high} {
         if {[dict get $result ${side}_open]} {
-            puts stderr "logfit: the error stays within the limit to the $side end of the sweep"
+            puts stderr "log_fit: the error stays within the limit to the $side end of the sweep"
         }
     }
     puts "slope_mv_db = [format %.6g [dict get $result slope]]"
@@ -224,5 +237,5 @@ proc logfit::main {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    logfit::main $argv
+    log_fit::main $argv
 }
