@@ -9,7 +9,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout_png detect test unit signoff pending sweep crossings clean
+.PHONY: all rtl layout layout_png detect test unit signoff pending sweep crossings plots top clean
 
 all: rtl
 
@@ -80,6 +80,20 @@ CROSSING_BENCHES := input_net chain_ac headroom stab noise rect dac cmp sar_loop
 CROSSING_CORNERS := ff_hot_low,ss_cold_high,ff_wcs,ss_bcs
 crossings: rtl layout
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
+
+# Calibrate pld_top, with the routed controller in kit standard cells, at typical (outside CI)
+# The carrier and release settings are named so that the rows with settings of their own share this one run.
+top: layout
+	$(SIGNOFF) sim signoff/puklogdetect.toml cal --corner tt --samples 0 -j 1 \
+		--at controller=cells --at carrier_dbm=-200 --at t_release=1.1u --out build/top
+
+# Redraw the datasheet plots from the last make test and make sweep (outside CI)
+# The model curves come from the sign-off run's model bench at each corner, the
+# calibration waveform from its first mismatch sample at tt.
+PLOT_RUN ?= build/signoff/puklogdetect/spec
+plots:
+	$(SIGNOFF) sim signoff/puklogdetect.toml dac --corner tt --out build/plots/dac
+	tclsh scripts/plots.tcl $(PLOT_RUN)/.. build/sweep $(PLOT_RUN)/cal/tt_sample_1 build/plots/dac/spec/dac/tt doc build/plots/work
 
 pending:
 	@echo "== signoff/pending"

@@ -1,0 +1,19 @@
+// Sweep whose output at -20 dBm is not a number
+
+module pld_model_sweep_tb;
+  pld_model model ();
+
+  initial begin
+    string  out_path;
+    integer out;
+    if (!$value$plusargs("out=%s", out_path)) $fatal(1);
+    out = $fopen(out_path, "w");
+    for (int dbm = -70; dbm <= 10; dbm++) begin
+      if (dbm == -20) $fdisplay(out, "%0d nan", dbm);
+      else $fdisplay(out, "%0d %.6g", dbm, 8.0 * (dbm + 70) + 20.0);
+    end
+    $fclose(out);
+    $display("model sweep: 81 levels written to %s", out_path);
+    $finish;
+  end
+endmodule
