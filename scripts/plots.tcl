@@ -115,6 +115,37 @@ proc plots::transfer {model_dir sweep_dir work output} {
     say "wrote $output"
 }
 
+# Compare the model with the transistor sweep level by level
+#
+# Levels where both were run are listed, with the difference referred to the
+# input through the transistors' own fitted slope.
+proc plots::compare {model_dir sweep_dir} {
+    variable swept
+    foreach corner $swept {
+        set model [dict create]
+        foreach point [log_fit::read_points [file join $model_dir spec model $corner model_sweep.dat]] {
+            dict set model [expr {double([lindex $point 0])}] [lindex $point 1]
+        }
+        set points [log_fit::read_points [file join $sweep_dir $corner sweep.dat]]
+        set slope [dict get [log_fit::fit $points] slope]
+        say [format "model against transistors at %s, transistor slope %.3f mV/dB" $corner $slope]
+        say "  level (dBm)  transistors (mV)  model (mV)  difference (dB)"
+        set common 0
+        foreach point $points {
+            lassign $point dbm transistor
+            if {![dict exists $model $dbm]} {
+                continue
+            }
+            set value [dict get $model $dbm]
+            say [format "  %11.1f  %16.2f  %10.2f  %+15.2f" $dbm $transistor $value [expr {($value - $transistor) / $slope}]]
+            incr common
+        }
+        if {$common == 0} {
+            fail "the model and the transistor sweep at $corner share no level"
+        }
+    }
+}
+
 # Read the calibration waveform
 proc plots::read_waveform {path} {
     if {![file readable $path]} {
@@ -240,6 +271,7 @@ proc plots::main {arguments} {
     need_gnuplot
     file mkdir $work $output_dir
     transfer $model_dir $sweep_dir $work [file join $output_dir model_transfer.png]
+    compare $model_dir $sweep_dir
     set lsb_uv [figure [figures [file join $dac_dir run.log]] dac_lsb_uv $dac_dir]
     calibration $cal_dir $lsb_uv $work [file join $output_dir calibration.png]
 }
