@@ -63,7 +63,7 @@ alterparam output_load = 1a
 foreach amplitude 0 5 10 20 50 100 141 162 200 300 450 600
   alterparam amp_mv = $amplitude
   reset
-  tran 25p 200n 0 25p
+  tran 50p 200n 0 50p
   meas tran vout_avg avg v(vout) from=160n to=200n
   let out_mv = vout_avg * 1000
   echo "rect_out_mv_$amplitude = $&out_mv"
@@ -85,7 +85,7 @@ alterparam amp_mv = 0
 foreach amplitude 300 450 600
   alterparam limited_mv = $amplitude
   reset
-  tran 25p 200n 0 25p
+  tran 50p 200n 0 50p
   meas tran vout_avg avg v(vout) from=160n to=200n
   let out_mv = vout_avg * 1000
   echo "rect_limited_mv_$amplitude = $&out_mv"

@@ -108,6 +108,14 @@ Short switch width
    5 um dummies. Closed, it passes about 94 percent of a 900 MHz carrier to
    the chain input, not the 17 percent that the plan assumed.
 
+Step of the rectifier bench
+   The rectifier bench ran its fifteen 200 ns transients at a 25 ps maximum
+   step and took 316 s a corner, 21 CPU-minutes of every CI run for one row.
+   It now uses the 0.05 ns step of every other RF transient, and takes about
+   half as long. rect0_frac_at_m7dbm moved from 0.2304 to 0.2288 at tt and
+   from 0.2425 to 0.2411 at ss_cold, and the full output by 0.7 and 0.8
+   percent (``signoff sim`` of rect at tt and ss_cold).
+
 Calibration
 -----------
 
@@ -141,6 +149,26 @@ Coarse time steps and small latch inputs
    In the whole detector the chain's 60 dB puts the latch input far above that
    range, except where a decision lands within about 0.3 uV of the threshold
    at the chain input.
+
+Reset released as the supply ramp ends at ss_hot
+   To shorten the RF runs, reset was released at 100 ns, as the supply ramp
+   ends, instead of 1.1 us (``signoff sim`` of detect at the four corners and
+   of cal with a -40 dBm carrier at tt and ss_hot, ``--at t_release=100n``).
+   At tt the calibration still ended on code 64 with 2.5 uV, but at ss_hot
+   it ended on code 68 with a residual of 0.49 mV, because the bias has not
+   settled by the MSB decision. The runs cost as much as before, since the
+   time before release is cheap. Nothing was changed: the datasheet keeps
+   its minimum of 1 us from the supply to reset release, and cal_ramp_offset
+   stays a tt row.
+
+Cost of the carrier runs
+   The two carrier runs kept the supply ramp and the 1.1 us release of the
+   nominal run, all at the 0.05 ns step that 900 MHz needs, and took about
+   9 CPU-minutes each. They now start from the operating point at full
+   supply and release reset at 50 ns, as the seeded runs do, and take about
+   4 minutes. The result did not move: code 64 with 1.97 uV at tt and
+   0.35 uV at ss_hot, against 1.97 and 0.34 uV before (``signoff sim`` of cal
+   with ``--at carrier_dbm=-40 --at t_ramp=0 --at t_release=50n``).
 
 Whole detector
 --------------
@@ -556,3 +584,235 @@ The ff_hot_low run also shows the RFIN shunt at its weakest while detecting:
 at +5 dBm the negative half wave at rfin is 2.6 dB below the positive one
 (rfin_symmetry_p5dbm_db), against at most 0.014 dB at -7 dBm.
 
+
+Model
+-----
+
+The model bench builds the signal path around the extracted chain (input
+network, chain with the trim at code 64, the seven rectifiers each into its
+own DC source, the decision filter as stage 6's load) and steps a 900 MHz
+tone from -80 to +10 dBm in 3 dB steps after a level with no signal. Each
+rectifier's table is then taken with the waveform its own stage really
+gives it, against that stage's input amplitude. The figures below come from
+``signoff sim`` of the model and agree benches at tt and the corner named.
+
+Cost of the block transient
+   Held 16 ns a level, the block transient took 265 s at tt and 371 s at
+   ss_hot, over the 4 CPU-minutes a corner allowed for the bench, because
+   ss_hot needs up to 52 time points a nanosecond at the top levels. The
+   rectifier output mirrors settle with a time constant of 2 to 3 ns after a
+   3 dB step, so each level is now held 10 ns and read over its last two
+   periods. The block simulations then take 150 s at tt and 206 s at ss_hot,
+   the slowest corner. Doubling the hold at tt moved the model's VOUT by at
+   most 0.14 dB below -40 dBm, 0.10 dB from -40 to -10 dBm and 0.26 dB at +5
+   to +10 dBm, and the slope from 8.108 to 8.056 mV/dB.
+
+Held output level
+   The tables are taken with every rectifier output held at one voltage, and
+   the output mirror gives 1.1 percent less current at 0.45 V than at 0.3 V.
+   Held at 0.3 V, the model read 0.81 dB above ``make sweep`` at -10 dBm. The
+   outputs are now held at 0.35 V, the middle of the output range, and agree
+   at tt reads 0.03, 0.06 and 0.61 dB at -45, -30 and -10 dBm.
+
+Drift at the top of the range
+   At +10 dBm the DC level of INP falls from 0.95 to 0.82 V with a time
+   constant of about 30 ns, VTAIL falls 5 mV over 200 ns, and stage 6's
+   limited amplitude falls 0.5 dB (a 200 ns run of the block deck at tt). The
+   cause is not established. It lies above the -7 dBm top of the range and
+   is left as it is.
+
+Tanh law of a stage
+   The model's stage law, a_K = limit_K tanh(A_K a_(K-1) / limit_K), departs
+   from the measured stage outputs by -0.40 to +0.66 dB at tt, up to
+   +0.91 dB at ss_hot and up to +1.17 dB at ss_cold (stage 4). The rectifier
+   tables, which carry most of VOUT, are read against the measured amplitude,
+   so this shows only where a stage is partly limited.
+
+Model against the transistor sweep
+   The model at tt and ss_hot (``signoff sim`` of the model bench) was
+   compared with ``make sweep`` on the extracted chain at the levels both
+   ran, in dB through the transistors' own slope (``make plots`` prints this
+   table). The transistor sweep is noiseless and its residual offset is that
+   of code 64 in a nominal chain. The model adds the chain's input noise
+   (104 uV rms at tt, a .noise estimate) and a residual offset of 0.25 mV,
+   the specification's limit, as power, which lifts its bottom by design.
+   Above -20 dBm the model reads high, by up to 1.8 dB at +5 dBm at tt, where
+   the sweep's RFIN shunt clips the negative half wave and the drift above
+   shows. Both are above the -7 dBm top of the range, and at -10 dBm the
+   difference is 0.69 dB at tt and 0.94 dB at ss_hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Level (dBm)
+        - tt, transistors (mV)
+        - tt, model (mV)
+        - tt, difference (dB)
+        - ss_hot, transistors (mV)
+        - ss_hot, model (mV)
+        - ss_hot, difference (dB)
+      * - -65
+        - 28.4
+        - 79.9
+        - +6.50
+        - 45.0
+        - 96.3
+        - +6.36
+      * - -60
+        - 57.1
+        - 88.8
+        - +4.00
+        - 82.2
+        - 109.2
+        - +3.34
+      * - -55
+        - 94.7
+        - 107.9
+        - +1.66
+        - 122.3
+        - 132.7
+        - +1.29
+      * - -50
+        - 134.1
+        - 137.9
+        - +0.48
+        - 163.8
+        - 165.5
+        - +0.22
+      * - -45
+        - 174.1
+        - 174.3
+        - +0.03
+        - 203.3
+        - 203.3
+        - -0.01
+      * - -40
+        - 213.4
+        - 212.8
+        - -0.07
+        - 243.9
+        - 243.6
+        - -0.05
+      * - -35
+        - 253.0
+        - 253.3
+        - +0.05
+        - 283.7
+        - 284.4
+        - +0.09
+      * - -30
+        - 292.3
+        - 293.1
+        - +0.11
+        - 324.6
+        - 326.2
+        - +0.20
+      * - -25
+        - 332.2
+        - 334.1
+        - +0.23
+        - 364.4
+        - 367.2
+        - +0.34
+      * - -20
+        - 371.3
+        - 374.6
+        - +0.43
+        - 405.2
+        - 409.7
+        - +0.56
+      * - -15
+        - 411.5
+        - 415.5
+        - +0.50
+        - 445.5
+        - 451.3
+        - +0.71
+      * - -10
+        - 451.0
+        - 456.4
+        - +0.69
+        - 487.1
+        - 494.7
+        - +0.94
+      * - -5
+        - 491.2
+        - 499.2
+        - +1.02
+        - 526.1
+        - 537.4
+        - +1.39
+      * - 0
+        - 527.6
+        - 537.2
+        - +1.22
+        - 559.3
+        - 573.2
+        - +1.73
+      * - +5
+        - 555.6
+        - 570.2
+        - +1.84
+        - 579.5
+        - 599.4
+        - +2.47
+
+   The fitted slopes differ too: 8.108 against 7.915 mV/dB at tt and 8.318
+   against 8.075 mV/dB at ss_hot. The model's 1 dB range is -50.8 to +5.3 dBm
+   at tt and -51.8 to +2.6 dBm at ss_hot, against the noiseless sweep's -63.4
+   to +3.2 dBm and -65.0 (or lower) to +0.2 dBm. These differences are not
+   mended. The model's tables leave out the rectifier output conductance and
+   the shunt's clipping, and the agree rows at -45, -30 and -10 dBm bound
+   what they cost inside the range.
+
+Calibration controller and model logic
+--------------------------------------
+
+String keys in a case statement
+   Icarus 13 compared strings in a ``case`` inside an automatic task as
+   empty vectors, so every key of the parameter file matched the first item.
+   The reader dispatches with if and else.
+
+Reset test missed an ungated output
+   The first reset test drove reset through a continuous assignment. Its
+   change from unknown to 0 at time zero gave the flip-flops an edge, so a
+   controller whose trim was not gated by rst_n passed. Reset is now driven
+   from variables set at their declaration, which give no edge, and the
+   planted test bug ``tests/cases/sar_ungated_trim.patch`` counts two unknown
+   outputs.
+
+Reset released against the wrong edge
+   The first constraints took rst_n's input delay from the rising edge and
+   the output delays from the falling edge, so rst_n to SHORT failed by
+   10.7 ns at the slow corner. Reset is released on a falling clock edge in
+   every bench and no output changes at release, so rst_n now counts from
+   the falling edge, with its hold and removal checks false.
+
+Routing stalled beside the power ring
+   clk was placed on Metal3 at the right edge, beside the via stack where
+   the rails meet the power ring, and detailed routing needed 20 iterations
+   (2 min 46 s of a 4 min 22 s flow). Pins are now kept to the top and bottom
+   edges, and routing clears in 3 iterations. The whole flow with timing and
+   the kit DRC takes about 2 minutes on 2 cores.
+
+Density rules of the kit DRC
+   The kit's minimal DRC deck reported 15 errors on the routed controller,
+   all of them global density rules, because a 106 um macro holds no fill.
+   ``flow/run.tcl`` runs the deck with its density rules off and counts 0.
+   Density is left to the fill of the chip that places the macro.
+
+Crash in a fanout count
+   ``sta::max_fanout_violation_count`` stopped OpenROAD with signal 11 in a
+   fresh session. The script counts the violated lines of
+   ``report_check_types`` instead.
+
+Controller name in the header
+   ``signoff`` writes ``--at controller=gates`` into the deck header as
+   ``.param controller=gates``, which ngspice rejects as an undefined name.
+   The calibration bench simulates a copy of the header without that line.
+
+Transistor-level controller
+   pld_top with the routed controller as 93 kit cells (874 transistors) took
+   374 s of ngspice for one calibration at tt, against 72 s with the same
+   netlist in Icarus, about five times as much. It stays a make target
+   (``make top``).

@@ -138,8 +138,9 @@ not yet met, or not yet built, it stands in ``signoff/pending``.
        maximum step of at most 0.05 ns, and halving it must move VOUT by less
        than 0.2 dB.
      - The step check in the design notes (Time step of the RF runs), the
-       detect bench at every corner, and ``make sweep``. The model's range
-       rows are not built yet.
+       detect bench at every corner, and ``make sweep``. The model, which
+       carries the input noise and a 0.25 mV residual offset, judges the
+       range rows at every corner.
    * - DR-15
      - The chain reached 1.28 GHz at ss_cold against 1.2 GHz before any drawn
        wiring, and the tail headroom at ss_hot was not watched.
@@ -185,26 +186,33 @@ not yet met, or not yet built, it stands in ``signoff/pending``.
      - Serious
      - Each rectifier is tabulated while driven by its own stage at 900 MHz,
        and the model is compared at -45 and -10 dBm as well as -30 dBm.
-     - The model and agree benches, which are not built yet.
+     - The model bench, whose block transient drives each rectifier by its
+       own stage, and the agree bench at -45, -30 and -10 dBm (rows
+       model_agreement, agree_low and agree_high).
    * - DR-20
      - The routed controller's ports come in another order than the RTL's,
        so d_cosim would connect the latch to rst_n.
      - Serious
      - The routed netlist is compiled under a wrapper with the RTL's port
        order, connected by name, and the reset test runs on that build.
-     - The gate-level calibration row, which is not built yet.
+     - The gate-level calibration at tt, whose reset test runs on the same
+       build (rows cal_gates_offset, cal_gates_time, cal_gates_unknown and
+       cal_gates_reset_failures).
    * - DR-21
      - A planted rectifier-ratio fault cuts every rectifier's swing by about
        19 percent, which the range rows ignore and agree cancels.
      - Minor
      - Plant a slip that a model row catches, and add a model slope row at tt.
-     - The model fault, which is not planted yet.
+     - The planted fault ``tests/faults/lpf_filter_length.patch``, a filter
+       resistor 11 percent short, which the project row model_slope catches
+       (7.23 mV/dB against at least 7.8).
    * - DR-22
      - clkc is a clock-to-output path that the flow times only if the SDC
        constrains it.
      - Minor
      - Output delays on every output of pld_sar, clkc included.
-     - Rows flow_setup and flow_hold, whose flow is not set up yet.
+     - Rows flow_setup and flow_hold. ``flow/run.tcl`` fails when any output,
+       clkc included, has no setup or hold slack.
    * - DR-23
      - With the RFIN switch off, its drain swings 0.56 V below ground at
        +5 dBm and the switch conducts.
@@ -212,5 +220,5 @@ not yet met, or not yet built, it stands in ``signoff/pending``.
      - The sweep keeps its top points with the switch in, and the datasheet
        states the maximum input.
      - ``make sweep`` up to +5 dBm, and the figures rfin_symmetry_m7dbm_db
-       and rfin_symmetry_p5dbm_db of the input_net bench. The datasheet is
-       not written yet.
+       and rfin_symmetry_p5dbm_db of the input_net bench. The datasheet gives
+       +5 dBm as the largest input.

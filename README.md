@@ -19,7 +19,9 @@ The detector uses successive detection. Six DC-coupled limiting stages of 10 dB 
 
 The limiting chain (pld_chain: stage 1, stages 2 to 6 and the trim DAC) is drawn in Magic from the kit's device generators and passes the kit's KLayout DRC and LVS. Every whole-detector bench simulates its extracted netlist, which keeps one device for each drawn unit (182 devices) with Magic's wiring capacitance (3.39 pF). The other blocks are still schematics.
 
-A picture of the drawn chain, with the DAC at the bottom and stage 6 at the top, is in `doc/pld_chain_layout.png`.
+A picture of the drawn chain, with the DAC at the bottom and stage 6 at the top, is in `doc/pld_chain_layout.png`. The SAR controller goes through the stock OpenROAD flow on the kit's sg13g2_stdcell library, and pld_top puts the routed controller, as kit standard cells, beside the analog core.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the pins, the operating conditions and the calibration sequence, and gives every result with the run that made it.
 
 ## Results
 
@@ -71,6 +73,8 @@ Longer runs stay outside CI:
     make layout_png  # redraw doc/pld_chain_layout.png from that GDS
     make sweep       # transistor power sweep and log fit at the four corners
     make crossings   # each block's shortest bench at the crossings of the ranges
+    make top         # one transistor-level calibration of pld_top at typical
+    make plots       # redraw the datasheet plots from the last make test and make sweep
 
 ## Sign-off
 
@@ -82,9 +86,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | cells/ | one SPICE subcircuit a file |
 | layout/ | the Magic script that draws pld_chain, its extraction, and the KLayout steps for the resistor marker and the picture |
-| rtl/ | the SAR controller and its testbench |
+| rtl/ | the SAR controller, the real-number model, their testbenches and the wrapper of the routed controller |
 | benches/ | ngspice decks, the calibration command bench and their shared fixtures |
-| scripts/ | Tcl measurement code, the log fit, the sweep and the merge of extracted fingers |
+| scripts/ | Tcl measurement code, the model's block measurements, the log fit, the sweep, the merge of extracted fingers, the netlist conversion of the routed controller and the plots |
+| flow/ | the OpenROAD flow configuration, constraints and run script of the SAR controller |
 | signoff/ | the sign-off configurations, the locked limits, the pending list and the crossings configuration |
 | tests/ | unit tests, tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | datasheet, design review table, design notes and the plots |
