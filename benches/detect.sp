@@ -4,10 +4,12 @@ PukLogDetect detection at three levels
 .include $ROOT/cells/pld_core.spice
 .include $ROOT/benches/pld_sar_rtl.spice
 
-* Release reset 1 us after the supply is good, then hold each RF level
-* for six output time constants of 24 ns once DONE has settled.
-.param t_ramp=100n
-.param t_release=1.1u
+* Start from the operating point at full supply and release reset at 50 ns, as the seeded
+* calibration runs do, then hold each RF level for six output time constants of 24 ns once
+* DONE has settled. The supply ramp and the 1 us release stay in the nominal calibration runs,
+* and the ramp took a fifth of this run's CPU time at the 0.05 ns step that 900 MHz needs.
+.param t_ramp=0
+.param t_release=50n
 .param t_rf={t_release+0.75u}
 .param t_hold=150n
 .csparam t_stop={t_rf+3*t_hold}

@@ -59,8 +59,9 @@ let corner_mhz = lpf_corner_loaded / 1e6
 echo "lpf_corner_loaded_mhz = $&corner_mhz"
 alterparam output_load = 1a
 
-* sweep the peak differential amplitude
-foreach amplitude 0 5 10 20 50 100 141 162 200 300 450 600
+* read the standing output, the input rectifier at -7 dBm and the full output
+* The rectifier's whole transfer is tabulated at every corner by the model bench.
+foreach amplitude 0 162 600
   alterparam amp_mv = $amplitude
   reset
   tran 50p 200n 0 50p
@@ -80,21 +81,15 @@ echo "rect_full_mv = $out_600"
 let fraction = $out_162 / $out_600
 echo "rect0_frac_at_m7dbm = $&fraction"
 
-* sweep the peak differential amplitude of a limited trapezoid
+* read a limited trapezoid at the smallest limited stage's amplitude
 alterparam amp_mv = 0
-foreach amplitude 300 450 600
-  alterparam limited_mv = $amplitude
-  reset
-  tran 50p 200n 0 50p
-  meas tran vout_avg avg v(vout) from=160n to=200n
-  let out_mv = vout_avg * 1000
-  echo "rect_limited_mv_$amplitude = $&out_mv"
-  if $amplitude = 450
-    set out_limited = "$&out_mv"
-  end
-end
+alterparam limited_mv = 450
+reset
+tran 50p 200n 0 50p
+meas tran vout_avg avg v(vout) from=160n to=200n
+let out_limited = vout_avg * 1000
 
 * report the output of the smallest limited stage
-echo "rect_limited_mv = $out_limited"
+echo "rect_limited_mv = $&out_limited"
 .endc
 .end

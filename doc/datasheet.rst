@@ -134,10 +134,14 @@ code 64 (zero trim) and keeps DONE low. After release it runs as follows.
 DONE therefore rises on the 13th rising edge, 600 to 650 ns after the
 release with a 20 MHz clock, depending on where in the clock period the
 release falls. The benches release reset 25 ns before a rising edge and read
-0.626 us. The
-half-LSB cell, on during the search, makes the search round to the nearest
-code. Asserting RST_N at any time restarts the sequence. The trim holds its
-code until the next reset, so the offset is not tracked while you detect.
+0.626 us. The half-LSB cell, on during the search, makes the search round to
+the nearest code. Pulling RST_N low at any time restarts the sequence. The
+trim holds its code until the next reset, so the offset is not tracked while
+you detect.
+
+Keep the minimum of 1 us from the supply to the release. With reset released
+as a 100 ns supply ramp ends, the calibration at ss_hot ended 4 LSB off
+(0.49 mV), because the bias had not settled by the MSB decision.
 
 Releasing the short switch leaves a step of about 11 mV across the chain
 input, which decays with the INN time constant of 15 ns at typical (input_net
@@ -249,8 +253,9 @@ not see: the chain's input noise (104 uV rms at the chain input at tt, a
 calibration rows allow. Both are added to the signal as power, and they set
 the bottom of the range. The noiseless transistor sweep (``make sweep``, trim
 held at code 64) stays within 1 dB of its line from -63.4 to +3.2 dBm at tt
-and over at least 64.8 dB at every corner. The model reads up to 0.5 dB high
-from -20 to -10 dBm and more above, where the sweep's RFIN shunt clips the
+and over at least 64.8 dB at every corner. Against that sweep the model
+reads 0.5 dB high at -15 dBm and 0.7 dB high at -10 dBm at tt (0.7 and
+0.9 dB at ss_hot), and more above -7 dBm, where the RFIN shunt clips the
 input.
 
 .. image:: model_transfer.png

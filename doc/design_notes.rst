@@ -111,10 +111,14 @@ Short switch width
 Step of the rectifier bench
    The rectifier bench ran its fifteen 200 ns transients at a 25 ps maximum
    step and took 316 s a corner, 21 CPU-minutes of every CI run for one row.
-   It now uses the 0.05 ns step of every other RF transient, and takes about
-   half as long. rect0_frac_at_m7dbm moved from 0.2304 to 0.2288 at tt and
-   from 0.2425 to 0.2411 at ss_cold, and the full output by 0.7 and 0.8
-   percent (``signoff sim`` of rect at tt and ss_cold).
+   It now uses the 0.05 ns step of every other RF transient, which halved its
+   time. rect0_frac_at_m7dbm moved from 0.2304 to 0.2288 at tt and from
+   0.2425 to 0.2411 at ss_cold, and the full output by 0.7 and 0.8 percent
+   (``signoff sim`` of rect at tt and ss_cold). The bench also stopped
+   sweeping eleven more amplitudes and two more trapezoids that no row read,
+   and keeps the standing output, the -7 dBm point, the full output and one
+   limited trapezoid. The model bench tabulates the rectifier's whole
+   transfer at every corner, in its own stage's waveform.
 
 Calibration
 -----------
@@ -279,6 +283,19 @@ Nominal residual read as a unit error
    its milli prefix. A run with no mismatch has almost no offset to trim, so
    the figure is true. The cal and cal_carry benches now list
    residual_offset_abs_mv under as_printed.
+
+Cost of the detect runs
+   The detect bench kept the supply ramp and released reset 1 us after it,
+   all at the 0.05 ns step that 900 MHz needs. It now starts from the
+   operating point at full supply and releases reset at 50 ns, as the seeded
+   calibration runs do, and the supply ramp with the 1 us release stays in
+   the nominal calibration runs at every corner. At tt one run took 13.1
+   CPU-minutes before and 10.6 after, with the same code (64), slope
+   (7.983 mV/dB) and a step error of 0.0826 against 0.0830 dB (``signoff sim``
+   of detect, each run alone on one core). At the four corners from the
+   operating point the codes were all 64 and the slopes 7.983, 8.079, 7.311
+   and 7.567 mV/dB, against 7.983, 8.079, 7.311 and 7.566 in the last CI run
+   with the ramp. CI had reached 203 core-minutes, over its budget of 200.
 
 Layout of the limiting chain
 ----------------------------

@@ -323,3 +323,28 @@ proc measure::main {script default_file command} {
 proc measure::figure {name value {format %.6g}} {
     puts "$name = [format $format $value]"
 }
+
+# List the subcircuits that a netlist defines, through its includes
+proc measure::subcircuits {path {depth 0}} {
+    if {$depth > 4} {
+        fail "$path: includes nest more than four deep"
+    }
+    if {![file readable $path]} {
+        fail "cannot read the netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            lappend names [string tolower $name]
+        } elseif {[regexp -nocase {^\s*\.inc\w*\s+["']?([^"'\s]+)} $line -> file]} {
+            if {[file pathtype $file] ne "absolute"} {
+                set file [file join [file dirname $path] $file]
+            }
+            lappend names {*}[subcircuits $file [expr {$depth + 1}]]
+        }
+    }
+    return $names
+}

@@ -146,31 +146,6 @@ proc model::read_blocks {path} {
 
 # Netlist levels
 
-# List the subcircuits that a netlist defines, through its includes
-proc model::defined {path {depth 0}} {
-    if {$depth > 4} {
-        fail "$path: includes nest more than four deep"
-    }
-    if {![file readable $path]} {
-        fail "cannot read the netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set names {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            lappend names [string tolower $name]
-        } elseif {[regexp -nocase {^\s*\.inc\w*\s+["']?([^"'\s]+)} $line -> file]} {
-            if {[file pathtype $file] ne "absolute"} {
-                set file [file join [file dirname $path] $file]
-            }
-            lappend names {*}[defined $file [expr {$depth + 1}]]
-        }
-    }
-    return $names
-}
-
 # Include the levels that the netlist lacks
 #
 # A listed pld_chain arrives extracted in the netlist, and a second
@@ -178,7 +153,7 @@ proc model::defined {path {depth 0}} {
 proc model::includes {header netlist levels} {
     variable root
     set lines [list ".include \"$header\"" ".include \"$netlist\""]
-    set have [defined $netlist]
+    set have [measure::subcircuits $netlist]
     foreach level $levels {
         if {$level ni $have} {
             lappend lines ".include \"[file join $root cells $level.spice]\""

@@ -18,31 +18,31 @@ file mkdir $scratch
 # dBm and dB pairs.
 set known_answers {
     log_fit_ideal.dat {
-        slope 8.0 low -58.83333333333333 high -3.0 span 55.83333333333333
+        slope 8.0 intercept 560.0 low -58.83333333333333 high -3.0 span 55.83333333333333
         low_open 0 high_open 0 errors {-65 5.625 -60 1.875 -2.5 -1.25 5 -5.0}
     }
     log_fit_low_break.dat {
-        slope 8.0 low -51.0 high 5.0 span 56.0
+        slope 8.0 intercept 640.0 low -51.0 high 5.0 span 56.0
         low_open 0 high_open 1 errors {-65 -15.0 -52.5 -2.5 5 0.0}
     }
     log_fit_high_break.dat {
-        slope 8.0 low -65.0 high -8.0 span 57.0
+        slope 8.0 intercept 560.0 low -65.0 high -8.0 span 57.0
         low_open 1 high_open 0 errors {-65 0.0 -7.5 1.25 5 7.5}
     }
     log_fit_pure.dat {
-        slope 8.0 low -65.0 high 5.0 span 70.0
+        slope 8.0 intercept 560.0 low -65.0 high 5.0 span 70.0
         low_open 1 high_open 1 errors {-65 0.0 -27.5 0.0 5 0.0}
     }
     log_fit_two_spans_low.dat {
-        slope 8.0 low -65.0 high -11.5 span 53.5
+        slope 8.0 intercept 560.0 low -65.0 high -11.5 span 53.5
         low_open 1 high_open 0 errors {-12.5 0.0 -10 2.5 -7.5 0.0}
     }
     log_fit_two_spans_high.dat {
-        slope 8.0 low -48.5 high 5.0 span 53.5
+        slope 8.0 intercept 560.0 low -48.5 high 5.0 span 53.5
         low_open 0 high_open 1 errors {-52.5 0.0 -50 2.5 -47.5 0.0}
     }
     log_fit_window_break.dat {
-        slope 8.0 low -65.0 high -28.772727272727273 span 36.22727272727273
+        slope 8.0 intercept 561.8181818181818 low -65.0 high -28.772727272727273 span 36.22727272727273
         low_open 1 high_open 0 errors {-30 -0.22727272727272727 -27.5 2.272727272727273}
     }
 }
@@ -58,7 +58,7 @@ proc misses {interpreter {reversed 0}} {
             lappend found "$name: $result"
             continue
         }
-        foreach key {slope low high span} {
+        foreach key {slope intercept low high span} {
             set want [dict get $expected $key]
             set got [dict get $result $key]
             if {abs($got - $want) > 1e-6} {

@@ -25,7 +25,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the pins, the o
 
 ## Results
 
-These figures come from one run of `.ci/run` on a fresh clone (`make test`, which ran `signoff run` on both configurations in 21.6 minutes and 142 core-minutes on 8 cores). The Netlist column says whether the limiting chain was the extracted layout or the schematic. The other blocks are hand-written SPICE with estimated wire loads, and the SAR controller runs as RTL through d_cosim. Each row names the bench and corner of `signoff/puklogdetect.toml` that made it.
+These figures come from one run of `.ci/run` on a fresh clone (`make test`, which ran `signoff run` on both configurations, CI_SUMMARY). The Netlist column says whether the limiting chain was the extracted layout or the schematic, or whether the figure comes from the real-number model. The other blocks are hand-written SPICE with estimated wire loads, and the SAR controller runs as RTL through d_cosim unless the row says otherwise. Each row names the bench and corner of `signoff/puklogdetect.toml` that made it.
 
 | Figure | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
@@ -47,6 +47,18 @@ These figures come from one run of `.ci/run` on a fresh clone (`make test`, whic
 | S11 at 900 MHz | at most -10 dB | -20.1 dB (-13.6 dB at ff_cold) | schematic stage 1 | input_net, four corners |
 | rect0 output at -7 dBm, share of full | at most 0.40 | 0.23 (0.24 at ss_cold) | schematic | rect, four corners |
 | Noise seen by the latch while calibrating | at most 50 uV | 27.5 uV (32.6 uV at ss_hot), .noise estimate | extracted | noise, four corners |
+| Dynamic range within 1 dB | at least 40 dB (stretch 45 dB) | 54.4 dB at ss_hot, the lowest (56.1 dB at tt) | model | model, four corners |
+| Low end of the range | at most -47 dBm | -49.7 dBm at ff_cold, the highest (-50.8 dBm at tt) | model | model, four corners |
+| High end of the range | at least -7 dBm | +2.6 dBm at ss_hot, the lowest (+5.3 dBm at tt) | model | model, four corners |
+| Model slope | 7.8 to 8.2 mV/dB | 8.11 mV/dB | model | model, tt |
+| Model against transistors at -30 dBm | at most 1 dB | 0.07 dB | model and extracted | agree, tt |
+| Model against transistors at -45 and -10 dBm | at most 1 dB | 0.03 dB and 0.61 dB | model and extracted | agree, tt |
+| Calibration bench around the model | 0 failed checks | 0 of 206 | RTL and model | logic |
+| Unknown outputs after reset | 0 | 0 on the RTL, 0 on the routed netlist | RTL, routed netlist | logic; cal with controller = gates, tt |
+| Calibration with the routed controller | 0.25 mV, 1 us | 3.6 uV (code 64), 0.626 us | extracted, routed netlist in Icarus | cal with controller = gates, tt |
+| Routing and DRC violations of the controller | 0 | 0 | routed layout | flow |
+| Setup slack at the slow corner, 5% derate | at least 0 ns | 13.38 ns | routed layout | flow |
+| Hold slack at the fast corner, 5% derate | at least 0 ns | 0.099 ns | routed layout | flow |
 
 The detect bench at the other corners of the specification, on the extracted chain:
 
@@ -56,9 +68,11 @@ The detect bench at the other corners of the specification, on the extracted cha
 | ss_cold (1.08 V, -40 C) | 0.02 dB | 7.31 mV/dB | 7.6 mA |
 | ff_cold (1.32 V, -40 C) | 0.02 dB | 7.57 mV/dB | 10.6 mA |
 
-The transistor power sweep (`make sweep`, outside CI) steps 900 MHz from -65 to +5 dBm with the trim held at code 64 and fits a line from -40 to -15 dBm. These noiseless runs show the extracted chain within 1 dB of that line from -63.4 to +3.2 dBm at tt and over at least 64.8 dB at every corner. `doc/design_notes.rst` has the table for both netlists and for the first cut. The dynamic-range rows of the specification are judged on the model, which is not built yet.
+The transistor power sweep (`make sweep`, outside CI) steps 900 MHz from -65 to +5 dBm with the trim held at code 64 and fits a line from -40 to -15 dBm. These noiseless runs show the extracted chain within 1 dB of that line from -63.4 to +3.2 dBm at tt and over at least 64.8 dB at every corner. `doc/design_notes.rst` has the table for both netlists and for the first cut. The dynamic-range rows of the specification are judged on the model, which adds the chain's input noise (a .noise estimate) and a residual offset of 0.25 mV to the signal as power, so its range starts near -51 dBm. The design notes compare the model with this sweep level by level.
 
-Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
+pld_top, with the routed controller as 93 kit cells (874 transistors), calibrated at tt in one transistor-level run (`make top`, outside CI) to code 64 with 3.6 uV in 0.626 us.
+
+Every row of the specification is met. `signoff/pending` lists whatever is not met or not built, with its reason, and `make test` prints it.
 
 ## Commands
 
@@ -78,7 +92,7 @@ Longer runs stay outside CI:
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machine (`signoff help`), together with ngspice 45 with d_cosim and Icarus Verilog support, Icarus Verilog, Magic, Netgen, KLayout, Tcl 8.6 and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/puklogdetect.toml` runs every bench at the four corners of the specification (tt, ss_hot, ss_cold, ff_cold) and the mismatch samples, and holds each figure to the locked limits. `signoff run signoff/pld_chain.toml` checks the drawn chain on its own: DRC, LVS, extraction and its bandwidth. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. In the run above pld_chain ended in `SIGNOFF PASS` and puklogdetect in `SIGNOFF OPEN`, with the model, logic and flow rows pending.
+The project needs `signoff`, the sign-off command installed on the design machine (`signoff help`), together with ngspice 45 with d_cosim and Icarus Verilog support, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), Yosys, Tcl 8.6 and the IHP SG13G2 kit under `PDK_ROOT`. `make plots` also needs gnuplot, which it installs from Debian's gnuplot-nox package when it is missing. `signoff run signoff/puklogdetect.toml` runs every bench at the four corners of the specification (tt, ss_hot, ss_cold, ff_cold) and the mismatch samples, and holds each figure to the locked limits. `signoff run signoff/pld_chain.toml` checks the drawn chain on its own: DRC, LVS, extraction and its bandwidth. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. In the run above both configurations ended in `SIGNOFF PASS`. puklogdetect also reruns three planted faults (a rectifier-servo capacitor drawn too small, a filter resistor 11 percent short, and a SAR controller that sets its next trial bit two places below the decided bit instead of one), and each must make its row fail.
 
 ## Layout of the project
 
