@@ -152,7 +152,7 @@ Results
 -------
 
 Every figure below comes from one run of ``make test`` on a fresh clone
-(``signoff run`` on both configurations, CI_RUN_NOTE). The Run column names
+(``signoff run`` on both configurations, commit 70ff1f1, 24.4 minutes and 158 core-minutes on 8 cores). The Run column names
 the bench and corner of ``signoff/puklogdetect.toml``. The Source column
 says what was simulated. "Extracted" means the whole detector in ngspice with
 the drawn limiting chain as its extracted netlist (one device for each drawn
@@ -161,7 +161,9 @@ SPICE with estimated wire loads. "Model" means the real-number model in
 Icarus, with the block parameters that the same bench simulated at that
 corner on the extracted chain. Corners are those of the specification: tt
 (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold
-(1.32 V, -40 C). Every row is met.
+(1.32 V, -40 C). Every row is met. The two plots are drawn by
+``scripts/plots.tcl`` (``make plots``) from that run, the transistor sweep
+and one dac bench run at tt.
 
 Detection
 ~~~~~~~~~
@@ -218,7 +220,7 @@ Detection
      - model, tt
    * - Model against transistors at -30 dBm
      - at most 1 dB
-     - 0.07 dB
+     - 0.06 dB
      - model and extracted
      - agree, tt
    * - Model against transistors at -45 and -10 dBm
@@ -300,9 +302,9 @@ Calibration
      - offset, tt
    * - Residual offset with a -40 dBm carrier
      - at most 0.25 mV
-     - 2.0 uV at tt and 0.3 uV at ss_hot, code 64
+     - 2.0 uV at tt and 0.4 uV at ss_hot, code 64
      - extracted
-     - cal with carrier_dbm = -40, tt and ss_hot
+     - cal with carrier_dbm = -40 from the operating point, tt and ss_hot
    * - Residual offset and time, reset released as the supply ramp ends
      - 0.25 mV, 1 us
      - 3.8 uV, 0.626 us
@@ -327,7 +329,7 @@ Calibration
      - none set
      - 3.6 uV, code 64, DONE after 0.626 us
      - extracted, routed controller in kit cells
-     - ``make top``, tt
+     - ``make top``, tt, one run outside CI
 
 .. image:: calibration.png
    :alt: Trim code, DONE and residual offset against time through one calibration

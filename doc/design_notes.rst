@@ -154,6 +154,12 @@ Coarse time steps and small latch inputs
    range, except where a decision lands within about 0.3 uV of the threshold
    at the chain input.
 
+Error lines missed in the calibration log
+   The calibration bench scanned ngspice's log with a pattern that used
+   ``\b`` for a word boundary, which Tcl reads as a backspace, so lines that
+   begin with "Error" were not taken as failures. The pattern now uses
+   ``\y``. No earlier run's log held such a line.
+
 Reset released as the supply ramp ends at ss_hot
    To shorten the RF runs, reset was released at 100 ns, as the supply ramp
    ends, instead of 1.1 us (``signoff sim`` of detect at the four corners and

@@ -25,7 +25,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the pins, the o
 
 ## Results
 
-These figures come from one run of `.ci/run` on a fresh clone (`make test`, which ran `signoff run` on both configurations, CI_SUMMARY). The Netlist column says whether the limiting chain was the extracted layout or the schematic, or whether the figure comes from the real-number model. The other blocks are hand-written SPICE with estimated wire loads, and the SAR controller runs as RTL through d_cosim unless the row says otherwise. Each row names the bench and corner of `signoff/puklogdetect.toml` that made it.
+These figures come from one run of `.ci/run` on a fresh clone (`make test`, which ran `signoff run` on both configurations, of commit 70ff1f1, in 24.4 minutes and 158 core-minutes on 8 cores). The Netlist column says whether the limiting chain was the extracted layout or the schematic, or whether the figure comes from the real-number model. The other blocks are hand-written SPICE with estimated wire loads, and the SAR controller runs as RTL through d_cosim unless the row says otherwise. Each row names the bench and corner of `signoff/puklogdetect.toml` that made it.
 
 | Figure | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ These figures come from one run of `.ci/run` on a fresh clone (`make test`, whic
 | Calibration time | at most 1 us | 0.626 us at every corner | extracted | cal, four corners |
 | Residual offset, nominal | at most 0.25 mV | 3.6 uV (code 64) | extracted | cal, tt |
 | Residual offset, worst of 16 seeds at four corners | at most 0.25 mV | 0.121 mV | extracted | cal, ss_cold sample 7 |
-| Residual offset after a -40 dBm carrier | at most 0.25 mV | 2.0 uV (0.3 uV at ss_hot), code 64 | extracted | cal with carrier_dbm = -40, tt and ss_hot |
+| Residual offset after a -40 dBm carrier | at most 0.25 mV | 2.0 uV (0.4 uV at ss_hot), code 64 | extracted | cal with carrier_dbm = -40 from the operating point, tt and ss_hot |
 | Residual offset, reset released at the end of the supply ramp | at most 0.25 mV | 3.8 uV, done in 0.626 us | extracted | cal with t_release = 100n, tt |
 | Residual offset at the MSB carry | at most 0.25 mV | 0.067 mV (code 63) | extracted | cal_carry, tt |
 | Untrimmed offset sigma | at most 2 mV | 1.66 mV | extracted | offset, tt, 30 seeds |
@@ -51,7 +51,7 @@ These figures come from one run of `.ci/run` on a fresh clone (`make test`, whic
 | Low end of the range | at most -47 dBm | -49.7 dBm at ff_cold, the highest (-50.8 dBm at tt) | model | model, four corners |
 | High end of the range | at least -7 dBm | +2.6 dBm at ss_hot, the lowest (+5.3 dBm at tt) | model | model, four corners |
 | Model slope | 7.8 to 8.2 mV/dB | 8.11 mV/dB | model | model, tt |
-| Model against transistors at -30 dBm | at most 1 dB | 0.07 dB | model and extracted | agree, tt |
+| Model against transistors at -30 dBm | at most 1 dB | 0.06 dB | model and extracted | agree, tt |
 | Model against transistors at -45 and -10 dBm | at most 1 dB | 0.03 dB and 0.61 dB | model and extracted | agree, tt |
 | Calibration bench around the model | 0 failed checks | 0 of 206 | RTL and model | logic |
 | Unknown outputs after reset | 0 | 0 on the RTL, 0 on the routed netlist | RTL, routed netlist | logic; cal with controller = gates, tt |
@@ -60,13 +60,13 @@ These figures come from one run of `.ci/run` on a fresh clone (`make test`, whic
 | Setup slack at the slow corner, 5% derate | at least 0 ns | 13.38 ns | routed layout | flow |
 | Hold slack at the fast corner, 5% derate | at least 0 ns | 0.099 ns | routed layout | flow |
 
-The detect bench at the other corners of the specification, on the extracted chain:
+The detect bench at the other corners of the specification, on the extracted chain. It starts from the operating point and releases reset at 50 ns, while the nominal calibration runs keep the supply ramp and the 1 us release at every corner.
 
 | Corner | Step error | Slope | Supply current |
 |---|---|---|---|
 | ss_hot (1.08 V, 85 C) | 0.07 dB | 8.08 mV/dB | 9.5 mA |
 | ss_cold (1.08 V, -40 C) | 0.02 dB | 7.31 mV/dB | 7.6 mA |
-| ff_cold (1.32 V, -40 C) | 0.02 dB | 7.57 mV/dB | 10.6 mA |
+| ff_cold (1.32 V, -40 C) | 0.03 dB | 7.57 mV/dB | 10.6 mA |
 
 The transistor power sweep (`make sweep`, outside CI) steps 900 MHz from -65 to +5 dBm with the trim held at code 64 and fits a line from -40 to -15 dBm. These noiseless runs show the extracted chain within 1 dB of that line from -63.4 to +3.2 dBm at tt and over at least 64.8 dB at every corner. `doc/design_notes.rst` has the table for both netlists and for the first cut. The dynamic-range rows of the specification are judged on the model, which adds the chain's input noise (a .noise estimate) and a residual offset of 0.25 mV to the signal as power, so its range starts near -51 dBm. The design notes compare the model with this sweep level by level.
 
