@@ -388,12 +388,7 @@ proc calibration::log_faults {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set faults {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|Timestep too small|no such (vector|variable)|Warning from checkvalid|Transient op} $line]} {
-            lappend faults [string trim $line]
-        }
-    }
+    set faults [measure::ngspice_faults $text]
     if {![regexp {cal check: \S+ checks, crossed \S+, aborted (\S+)} $text -> aborted]} {
         lappend faults "the run never reached its crossing checks"
     } elseif {$aborted != 0} {

@@ -348,3 +348,14 @@ proc measure::subcircuits {path {depth 0}} {
     }
     return $names
 }
+
+# List the lines of an ngspice log that report a failed run
+proc measure::ngspice_faults {text} {
+    set faults {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|Timestep too small|no such (vector|variable)|Warning from checkvalid|Transient op} $line]} {
+            lappend faults [string trim $line]
+        }
+    }
+    return $faults
+}

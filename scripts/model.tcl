@@ -366,9 +366,9 @@ proc model::transient_deck {folder header netlist} {
 
 # Find the failures that ngspice reports only in its log
 proc model::log_faults {text} {
-    set faults {}
+    set faults [measure::ngspice_faults $text]
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|Timestep too small|no such (vector|variable)|Warning from checkvalid|Transient op|measure.*failed} $line]} {
+        if {[regexp {measure.*failed} $line]} {
             lappend faults [string trim $line]
         }
     }

@@ -279,5 +279,10 @@ test cal-missing-column {a record without the stage 6 output fails} -body {
     lindex [run_script cal_figures.tcl $path] 0
 } -result 1
 
+test measure-ngspice-faults {failed runs are found in an ngspice log, and a clean log gives none} -body {
+    set log "Circuit: test\nError: unknown subckt: xfoo\ndoAnalyses: TRAN:  Timestep too small; time = 1e-09\ntran simulation(s) aborted\nERRORS are not this"
+    list [llength [measure::ngspice_faults $log]] [measure::ngspice_faults "Circuit: test\nNo. of Data Rows : 40"]
+} -result {3 {}}
+
 cleanupTests
 file delete -force $scratch
