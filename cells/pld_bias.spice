@@ -5,19 +5,19 @@
 * reference current
 xm1 ibias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; strong inversion, drain-voltage error about 1 percent per 0.1 V
 xm2 pbias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 20 uA into the PMOS reference
-xm3 pbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; 1.25 uA/um, same density as the rectifier mirror
+xm3 pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=2.72p pd=8.38u ps=16.68u ; 1.25 uA/um, same density as the rectifier mirror
 xm4 amp_tail ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 uA gain amplifier tail
 xm5 replica_inn ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 5 uA test step sink
 xm6 gain_ref ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 5 uA gain reference sink
 xm7 replica_inp pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 5 uA test step source
-xm8 vref pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; 20 uA into the rppd reference
-xm9 rect_amp_tail pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 10 uA rectifier amplifier tail
-xm10 idac pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 10 uA DAC reference
+xm8 vref pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=2.72p pd=8.38u ps=16.68u ; 20 uA into the rppd reference
+xm9 rect_amp_tail pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; 10 uA rectifier amplifier tail
+xm10 idac pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; 10 uA DAC reference
 
 * replica input common mode
-xm11 vcmr vcmr cmr_tail vss sg13_lv_nmos w=5.8u l=0.13u ng=4 ad=1.102p as=1.537p pd=7.32u ps=10.82u ; 4-finger stage unit, gate at its own drain like a balanced stage
-xm12 cmr_tail vtail_fb vss vss sg13_lv_nmos w=35u l=0.4u ng=7 ad=7.4p as=7.4p pd=40.46u ps=40.46u ; tail share of one unit
-xm13 bleed_cmr vtail_fb vss vss sg13_lv_nmos w=10u l=0.4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=16.36u ; two unit tail fingers
+xm11 vcmr vcmr cmr_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit, gate at its own drain like a balanced stage
+xm12 cmr_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=7 ad=1.0571p as=1.0571p pd=5.78u ps=5.78u ; tail share of one unit
+xm13 bleed_cmr vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=2 ad=0.95p as=1.7p pd=5.38u ps=8.18u ; two unit tail fingers
 xm14 bleed_cmr bleed_cmr vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 uA/um diode
 xm15 vcmr bleed_cmr vdd vdd sg13_lv_pmos w=1.75u l=0.2u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u ; stage bleed fraction for one unit
 xr1 vdd vcmr_mid vss rppd w=4u l=45.88u b=0 ; 3 kohm, half of the one-unit load
@@ -28,21 +28,21 @@ xr3 replica_inp vcmr vss rppd w=1u l=38.2u b=0 ; 10 kohm, half of R1
 xr4 vcmr replica_inn vss rppd w=1u l=38.2u b=0 ; 10 kohm, half of R1
 
 * replica stage, three 4-finger units a side
-xm16 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=5.8u l=0.13u ng=4 ad=1.102p as=1.537p pd=7.32u ps=10.82u ; 4-finger stage unit
-xm17 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=5.8u l=0.13u ng=4 ad=1.102p as=1.537p pd=7.32u ps=10.82u ; 4-finger stage unit
-xm18 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=5.8u l=0.13u ng=4 ad=1.102p as=1.537p pd=7.32u ps=10.82u ; 4-finger stage unit
-xm19 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=5.8u l=0.13u ng=4 ad=1.102p as=1.537p pd=7.32u ps=10.82u ; 4-finger stage unit
-xm20 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=5.8u l=0.13u ng=4 ad=1.102p as=1.537p pd=7.32u ps=10.82u ; 4-finger stage unit
-xm21 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=5.8u l=0.13u ng=4 ad=1.102p as=1.537p pd=7.32u ps=10.82u ; 4-finger stage unit
-xm22 replica_tail vtail_fb vss vss sg13_lv_nmos w=210u l=0.4u ng=42 ad=39.9p as=41.4p pd=226u ps=231.6u ; tail share of six units
+xm16 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
+xm17 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
+xm18 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
+xm19 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
+xm20 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
+xm21 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
+xm22 replica_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=42 ad=0.95p as=0.9857p pd=5.381u ps=5.5143u ; tail share of six units
 xr5 vdd replica_outp vss rppd w=4u l=30.5u b=0 ; 2 kohm, the stage load for 12 um a side
 xr6 vdd replica_outn vss rppd w=4u l=30.5u b=0 ; 2 kohm, the stage load for 12 um a side
 
 * replica bleed
-xm23 bleed_replica vtail_fb vss vss sg13_lv_nmos w=10u l=0.4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=16.36u ; two unit tail fingers
+xm23 bleed_replica vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=2 ad=0.95p as=1.7p pd=5.38u ps=8.18u ; two unit tail fingers
 xm24 bleed_replica bleed_replica vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 uA/um diode
-xm25 replica_outp bleed_replica vdd vdd sg13_lv_pmos w=5.25u l=0.2u ng=2 ad=1p as=1.14p pd=6u ps=8u ; stage bleed fraction for three units
-xm26 replica_outn bleed_replica vdd vdd sg13_lv_pmos w=5.25u l=0.2u ng=2 ad=1p as=1.14p pd=6u ps=8u ; matched bleeder
+xm25 replica_outp bleed_replica vdd vdd sg13_lv_pmos w=2.625u l=0.2u ng=1 m=2 ad=0.5p as=0.57p pd=3u ps=4u ; stage bleed fraction for three units
+xm26 replica_outn bleed_replica vdd vdd sg13_lv_pmos w=2.625u l=0.2u ng=1 m=2 ad=0.5p as=0.57p pd=3u ps=4u ; matched bleeder
 
 * The servo sets replica_outn - replica_outp to the 5 uA drop across R2. That current also loads replica_outn,
 * so the replica's step gain is (R2 + R_L) / R1, with R1 = 20 kohm and R_L = 2 kohm.
@@ -51,19 +51,19 @@ xr7 replica_outn gain_ref vss rppd w=1u l=239.65u b=0 ; R2, sets the 0.1 V step 
 * gain amplifier
 xm27 amp_load_p replica_outp amp_tail vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; weak inversion keeps the tail saturated at 1.08 V
 xm28 amp_load_n gain_ref amp_tail vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; matched input
-xm29 amp_load_p amp_load_p vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; load diode
-xm30 amp_load_n amp_load_n vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; load diode
-xm31 vtail amp_load_p vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; output source, unity mirror
-xm32 amp_sink amp_load_n vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; unity mirror
+xm29 amp_load_p amp_load_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; load diode
+xm30 amp_load_n amp_load_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; load diode
+xm31 vtail amp_load_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; output source, unity mirror
+xm32 amp_sink amp_load_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; unity mirror
 xm33 amp_sink amp_sink vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; diode near the tail gate voltage, so the output copy sees its own drain voltage
 xm34 vtail amp_sink vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; output sink, unity mirror
 xc1 vtail vss cap_cmim w=20u l=20u ; 0.6 pF, sets the dominant pole with the stage tails
 
 * input common mode
-xm35 vcm vcm cm_tail vss sg13_lv_nmos w=5.8u l=0.13u ng=4 ad=1.102p as=1.537p pd=7.32u ps=10.82u ; 4-finger stage unit
-xm36 vcm vcm cm_tail vss sg13_lv_nmos w=5.8u l=0.13u ng=4 ad=1.102p as=1.537p pd=7.32u ps=10.82u ; 4-finger stage unit
-xm37 cm_tail vtail_fb vss vss sg13_lv_nmos w=70u l=0.4u ng=14 ad=13.3p as=14.8p pd=75.32u ps=80.92u ; tail share of two units
-xm38 bleed_cm vtail_fb vss vss sg13_lv_nmos w=10u l=0.4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=16.36u ; two unit tail fingers
+xm35 vcm vcm cm_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
+xm36 vcm vcm cm_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
+xm37 cm_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=14 ad=0.95p as=1.0571p pd=5.38u ps=5.78u ; tail share of two units
+xm38 bleed_cm vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=2 ad=0.95p as=1.7p pd=5.38u ps=8.18u ; two unit tail fingers
 xm39 bleed_cm bleed_cm vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 uA/um diode
 xm40 vcm bleed_cm vdd vdd sg13_lv_pmos w=3.5u l=0.2u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u ; stage bleed fraction for a half stage
 xr8 vdd vcm vss rppd w=4u l=45.88u b=0 ; 3 kohm, the stage load for two units
@@ -73,9 +73,9 @@ xm41 unit_drain vrect_fb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p p
 xm42 unit_drain vrect_fb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; rect unit
 xm43 unit_drain vrect_fb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; rect unit
 xm44 unit_drain vrect_fb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; rect unit
-xm45 unit_mirror vcmr unit_drain vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 10 uA/um, holds the units near the rectifier tail voltage
-xm46 unit_mirror unit_mirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u ; 1.25 uA/um, drain error cancels against the reference mirror
-xm47 vsense unit_mirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u ; unity copy
+xm45 unit_mirror vcmr unit_drain vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2 ad=0.38p as=0.68p pd=2.38u ps=4.68u ; 10 uA/um, holds the units near the rectifier tail voltage
+xm46 unit_mirror unit_mirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=4 ad=1.52p as=2.12p pd=8.38u ps=12.53u ; 1.25 uA/um, drain error cancels against the reference mirror
+xm47 vsense unit_mirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=4 ad=1.52p as=2.12p pd=8.38u ps=12.53u ; unity copy
 
 * current-setting resistors
 xr9 vref vss vss rppd w=2u l=38.2u b=0 ; 5 kohm, 0.1 V reference
@@ -83,8 +83,8 @@ xr10 vsense vsense_mid vss rsil w=1u l=171.6u b=0 ; 1.19 kohm
 xr11 vsense_mid vss vss rsil w=1u l=171.6u b=0 ; 1.19 kohm, 2.39 kohm in all sets a 10.5 uA unit for a slope of 8 mV/dB at tt
 
 * rectifier amplifier
-xm48 vrect vsense rect_amp_tail vdd sg13_lv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; weak inversion for low offset, long for output resistance
-xm49 rect_amp_load vref rect_amp_tail vdd sg13_lv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; matched input
+xm48 vrect vsense rect_amp_tail vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=2.72p pd=8.38u ps=16.68u ; weak inversion for low offset, long for output resistance
+xm49 rect_amp_load vref rect_amp_tail vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=2.72p pd=8.38u ps=16.68u ; matched input
 xm50 rect_amp_load rect_amp_load vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; diode near the rect unit gate voltage, so the output copy sees its own drain voltage
 xm51 vrect rect_amp_load vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; output sink, unity mirror
 xc2 vrect vss cap_cmim w=20u l=20u ; 0.6 pF dominant pole

@@ -12,13 +12,13 @@ xcfn fn vss cap_cmim w=6.5u l=6.5u ; matched to xcfp
 
 * StrongARM input pair and clocked tail
 * The tail is weak so that the pair, whose gates sit near vdd, works at low overdrive and keeps its gain over the latch pair. That cut the latch pair's share of the offset from 1.06 to 0.75 of its threshold spread.
-xin1 dp fp tail vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 4 um2 for 2 mV offset sigma, which the chain gain divides by 1000
-xin2 dn fn tail vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; matched to xin1
+xin1 dp fp tail vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4 ad=0.38p as=0.53p pd=2.38u ps=3.53u ; 4 um2 for 2 mV offset sigma, which the chain gain divides by 1000
+xin2 dn fn tail vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4 ad=0.38p as=0.53p pd=2.38u ps=3.53u ; matched to xin1
 xtail tail clkc vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1u/0.5u limits the tail current
 
 * Regenerative pair
-xln1 xa xb dp vss sg13_lv_nmos w=3u l=0.5u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; 1.5 um2, 3.2 mV sigma reaching the input at 0.75
-xln2 xb xa dn vss sg13_lv_nmos w=3u l=0.5u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; matched to xln1
+xln1 xa xb dp vss sg13_lv_nmos w=1.5u l=0.5u ng=1 m=2 ad=0.285p as=0.51p pd=1.88u ps=3.68u ; 1.5 um2, 3.2 mV sigma reaching the input at 0.75
+xln2 xb xa dn vss sg13_lv_nmos w=1.5u l=0.5u ng=1 m=2 ad=0.285p as=0.51p pd=1.88u ps=3.68u ; matched to xln1
 xlp1 xa xb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long, so its spread barely reaches the input
 xlp2 xb xa vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matched to xlp1
 

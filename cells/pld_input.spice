@@ -29,9 +29,9 @@ xm_dummy_drive_n gate_dummy gate_switch vss vss sg13_lv_nmos w=1u l=0.13u ng=1 a
 * the input range (1.4 dB at +5 dBm at tt) and leaves -7 dBm untouched.
 xm_shunt_drive_p gate_shunt_b short vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; own path from short, so the switch and dummy edges keep their timing
 xm_shunt_drive_n gate_shunt_b short vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; half the PMOS width for equal edges
-xm_shunt_gate_p gate_shunt gate_shunt_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; swings the 0.4 pF shunt gate in about 0.4 ns
-xm_shunt_gate_n gate_shunt gate_shunt_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; holds the gate at 0 V against the carrier through the shunt's C_gd
-xm_shunt rfin gate_shunt vss vss sg13_lv_nmos w=300u l=0.13u ng=30 ad=57p as=60p pd=311.4u ps=332u ; 2.1 ohm at tt and 2.9 ohm at ss_hot, 21 dB under the 25 to 29 ohm of source and termination
+xm_shunt_gate_p gate_shunt gate_shunt_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; swings the 0.4 pF shunt gate in about 0.4 ns
+xm_shunt_gate_n gate_shunt gate_shunt_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2 ad=0.38p as=0.68p pd=2.38u ps=4.68u ; holds the gate at 0 V against the carrier through the shunt's C_gd
+xm_shunt rfin gate_shunt vss vss sg13_lv_nmos w=10u l=0.13u ng=1 m=30 ad=1.9p as=2p pd=10.38u ps=11.0667u ; 2.1 ohm at tt and 2.9 ohm at ss_hot, 21 dB under the 25 to 29 ohm of source and termination
 
 * short switch with half-size dummies
 xm_short inp gate_switch inn vdd sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 310 ohm, small enough that its release charge stays near 10 uV after dummies
