@@ -15,38 +15,39 @@ xm9 rect_amp_tail pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36
 xm10 idac pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; 10 uA DAC reference
 
 * replica input common mode
-xm11 vcmr vcmr cmr_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit, gate at its own drain like a balanced stage
-xm12 cmr_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=7 ad=1.0571p as=1.0571p pd=5.78u ps=5.78u ; tail share of one unit
-xm13 bleed_cmr vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=2 ad=0.95p as=1.7p pd=5.38u ps=8.18u ; two unit tail fingers
-xm14 bleed_cmr bleed_cmr vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 uA/um diode
-xm15 vcmr bleed_cmr vdd vdd sg13_lv_pmos w=1.75u l=0.2u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u ; stage bleed fraction for one unit
-xr1 vdd vcmr_mid vss rppd w=4u l=45.88u b=0 ; 3 kohm, half of the one-unit load
-xr2 vcmr_mid vcmr vss rppd w=4u l=45.88u b=0 ; 3 kohm, half of the one-unit load
+xm11 vcmr vcmr cmr_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit, gate at its own drain like a balanced stage
+xm12 cmr_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=10 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of one unit
+xm13 bleed_cmr vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; two unit tail fingers
+xm14 bleed_cmr bleed_cmr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; bleed diode of a stage
+xm15 vcmr bleed_cmr vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=2 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; stage bleed fraction for one unit
+xr1 vdd vcmr_mid vss rppd w=4u l=36.87u b=0 ; 2.41 kohm, half of the one-unit load
+xr2 vcmr_mid vcmr vss rppd w=4u l=36.87u b=0 ; 2.41 kohm, half of the one-unit load
 
-* test step of 0.1 V across the replica inputs
+* test step of 50 mV across the replica inputs
+* A step this small keeps the replica's bleeders saturated, so it sets the stages' small-signal gain.
 xr3 replica_inp vcmr vss rppd w=1u l=38.2u b=0 ; 10 kohm, half of R1
 xr4 vcmr replica_inn vss rppd w=1u l=38.2u b=0 ; 10 kohm, half of R1
 
 * replica stage, three 4-finger units a side
-xm16 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
-xm17 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
-xm18 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
-xm19 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
-xm20 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
-xm21 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
-xm22 replica_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=42 ad=0.95p as=0.9857p pd=5.381u ps=5.5143u ; tail share of six units
-xr5 vdd replica_outp vss rppd w=4u l=30.5u b=0 ; 2 kohm, the stage load for 12 um a side
-xr6 vdd replica_outn vss rppd w=4u l=30.5u b=0 ; 2 kohm, the stage load for 12 um a side
+xm16 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm17 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm18 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm19 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm20 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm21 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm22 replica_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=60 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of six units
+xr5 vdd replica_outp vss rppd w=4u l=24.48u b=0 ; 1.61 kohm, the stage load for 12 fingers a side
+xr6 vdd replica_outn vss rppd w=4u l=24.48u b=0 ; 1.61 kohm, the stage load for 12 fingers a side
 
 * replica bleed
-xm23 bleed_replica vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=2 ad=0.95p as=1.7p pd=5.38u ps=8.18u ; two unit tail fingers
-xm24 bleed_replica bleed_replica vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 uA/um diode
-xm25 replica_outp bleed_replica vdd vdd sg13_lv_pmos w=2.625u l=0.2u ng=1 m=2 ad=0.5p as=0.57p pd=3u ps=4u ; stage bleed fraction for three units
-xm26 replica_outn bleed_replica vdd vdd sg13_lv_pmos w=2.625u l=0.2u ng=1 m=2 ad=0.5p as=0.57p pd=3u ps=4u ; matched bleeder
+xm23 bleed_replica vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; two unit tail fingers
+xm24 bleed_replica bleed_replica vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; bleed diode of a stage
+xm25 replica_outp bleed_replica vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; stage bleed fraction for three units
+xm26 replica_outn bleed_replica vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
 
 * The servo sets replica_outn - replica_outp to the 5 uA drop across R2. That current also loads replica_outn,
-* so the replica's step gain is (R2 + R_L) / R1, with R1 = 20 kohm and R_L = 2 kohm.
-xr7 replica_outn gain_ref vss rppd w=1u l=239.65u b=0 ; R2, sets the 0.1 V step gain to 3.2
+* so the replica's step gain is (R2 + R_L) / R1, with R1 = 10 kohm and R_L = 1.61 kohm.
+xr7 replica_outn gain_ref vss rppd w=1u l=260.7u b=0 ; R2
 
 * gain amplifier
 xm27 amp_load_p replica_outp amp_tail vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; weak inversion keeps the tail saturated at 1.08 V
@@ -60,13 +61,13 @@ xm34 vtail amp_sink vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.6
 xc1 vtail vss cap_cmim w=20u l=20u ; 0.6 pF, sets the dominant pole with the stage tails
 
 * input common mode
-xm35 vcm vcm cm_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
-xm36 vcm vcm cm_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.3842p pd=1.83u ps=2.705u ; 4-finger stage unit
-xm37 cm_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=14 ad=0.95p as=1.0571p pd=5.38u ps=5.78u ; tail share of two units
-xm38 bleed_cm vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=2 ad=0.95p as=1.7p pd=5.38u ps=8.18u ; two unit tail fingers
-xm39 bleed_cm bleed_cm vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 uA/um diode
-xm40 vcm bleed_cm vdd vdd sg13_lv_pmos w=3.5u l=0.2u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u ; stage bleed fraction for a half stage
-xr8 vdd vcm vss rppd w=4u l=45.88u b=0 ; 3 kohm, the stage load for two units
+xm35 vcm vcm cm_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm36 vcm vcm cm_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm37 cm_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=20 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of two units
+xm38 bleed_cm vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; two unit tail fingers
+xm39 bleed_cm bleed_cm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; bleed diode of a stage
+xm40 vcm bleed_cm vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=4 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; stage bleed fraction for two units
+xr8 vdd vcm vss rppd w=4u l=36.87u b=0 ; 2.41 kohm, the stage load for two units
 
 * rectifier unit replica
 xm41 unit_drain vrect_fb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; rect unit
