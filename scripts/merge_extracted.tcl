@@ -271,7 +271,7 @@ proc merge::merge_mos {unit model parts} {
     set gate ""
     set bulk ""
     set length ""
-    set width 0.0
+    set width ""
     set area [dict create]
     set perimeter [dict create]
     foreach part $parts {
@@ -292,13 +292,14 @@ proc merge::merge_mos {unit model parts} {
                 fail "$unit: a finger without $key"
             }
         }
-        set l [dict get $params l]
-        if {$length eq ""} {
-            set length $l
-        } elseif {abs($l - $length) > 1e-9 * $length} {
-            fail "$unit: fingers of lengths $length and $l"
+        foreach {key name} {l length w width} {
+            set value [dict get $params $key]
+            if {[set $name] eq ""} {
+                set $name $value
+            } elseif {abs($value - [set $name]) > 1e-9 * [set $name]} {
+                fail "$unit: fingers of ${name}s [set $name] and $value"
+            }
         }
-        set width [expr {$width + [dict get $params w]}]
         foreach {node a p} [list $d ad pd $s as ps] {
             if {![dict exists $area $node]} {
                 dict set area $node 0.0
@@ -321,10 +322,15 @@ proc merge::merge_mos {unit model parts} {
     if {$drain eq $bulk} {
         lassign [list $source $drain] drain source
     }
-    # pre_layout = 0 leaves the overlap capacitance that the wiring capacitors already hold
-    set params [dict create w $width l $length ng [llength $parts] \
-        ad [dict get $area $drain] as [dict get $area $source] \
-        pd [dict get $perimeter $drain] ps [dict get $perimeter $source] pre_layout 0]
+
+    # Write one finger with m copies and that finger's share of the junctions. The kit's model
+    # divides the fringe capacitance by ng, so ng stays 1. pre_layout = 0 leaves the overlap
+    # capacitance that the wiring capacitors already hold.
+    set count [llength $parts]
+    set params [dict create w $width l $length ng 1 m $count \
+        ad [expr {[dict get $area $drain] / $count}] as [expr {[dict get $area $source] / $count}] \
+        pd [expr {[dict get $perimeter $drain] / $count}] ps [expr {[dict get $perimeter $source] / $count}] \
+        pre_layout 0]
     list $unit [list $drain $gate $source $bulk] $model $params
 }
 

@@ -45,10 +45,10 @@ test merge-counts {two parts make one unit and the shorted dummy goes} -body {
     list [dict get $counts devices] [dict get $counts fingers] [dict get $counts dropped]
 } -result {4 12 1}
 
-test merge-unit-sizes {a unit keeps its total width, its fingers and the areas of each net} -body {
+test merge-unit-sizes {a unit is one finger with m copies and each finger's share of every net} -body {
     lassign [merged merge_hierarchy.spice] counts lines
     line_of $lines x1_xm1
-} -result {x1_xm1 outn inp tail vss sg13_lv_nmos w=6u l=0.13u ng=6 ad=1.44p as=1.44p pd=10.88u ps=10.88u pre_layout=0}
+} -result {x1_xm1 outn inp tail vss sg13_lv_nmos w=1u l=0.13u ng=1 m=6 ad=0.24p as=0.24p pd=1.81333u ps=1.81333u pre_layout=0}
 
 test merge-source-on-bulk {the source lands on the bulk net when the finger has it as source} -body {
     lassign [merged merge_hierarchy.spice] counts lines
@@ -58,7 +58,7 @@ test merge-source-on-bulk {the source lands on the bulk net when the finger has 
 test merge-source-on-bulk-swapped {the source lands on the bulk net when the finger has it as drain} -body {
     lassign [merged merge_hierarchy.spice] counts lines
     set line [line_of $lines x1_xm10]
-    list {*}[lrange $line 1 4] [lindex $line 9] [lindex $line 10]
+    list {*}[lrange $line 1 4] [lindex $line 10] [lindex $line 11]
 } -result {bleed vtail vss vss ad=1.7p as=0.95p}
 
 test merge-port-order {ports follow the schematic, not the extraction} -body {
@@ -79,6 +79,10 @@ test merge-capacitance {parallel capacitors add up, inside the units and at the 
 test merge-two-gates {parts of one unit on two gates fail} -body {
     merged merge_two_gates.spice
 } -returnCodes error -match glob -result {*x1_xm1: fingers on gates inp and vdd*}
+
+test merge-two-widths {parts of one unit with fingers of two widths fail} -body {
+    merged merge_two_widths.spice
+} -returnCodes error -match glob -result {*x1_xm1: fingers of widths 1e-6 and 2e-6*}
 
 test merge-garbled {an element that the merge does not know fails} -body {
     merged merge_garbled.spice
