@@ -27,9 +27,9 @@ xlpf vout vss pld_lpf
 xcmp o6p o6n vss cmp vdd vss pld_cmp
 
 * Copy one tail finger at vtail to read its saturation voltage
-* Every tail is built from 5u/0.4u fingers with its source on vss, so one copy gives the V_DSAT of all
+* Every tail is built from 5u/0.2u fingers with its source on vss, so one copy gives the V_DSAT of all
 * six. PSP's vdss does not move with the drain voltage, which is held here at a typical tail level.
-xtail_copy copy_drain vtail vss vss sg13_lv_nmos w=5u l=0.4u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+xtail_copy copy_drain vtail vss vss sg13_lv_nmos w=5u l=0.2u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
 vcopy_drain copy_drain vss 0.2
 
 .control

@@ -9,6 +9,7 @@ xm3 pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=2.72p pd=8.3
 xm4 amp_tail ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 uA gain amplifier tail
 xm5 replica_inn ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 5 uA test step sink
 xm6 gain_ref ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 5 uA gain reference sink
+xm6b balance_ref ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; the same 5 uA from the other replica output
 xm7 replica_inp pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 5 uA test step source
 xm8 vref pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=2.72p pd=8.38u ps=16.68u ; 20 uA into the rppd reference
 xm9 rect_amp_tail pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; 10 uA rectifier amplifier tail
@@ -16,17 +17,18 @@ xm10 idac pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.3
 
 * replica input common mode
 xm11 vcmr vcmr cmr_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit, gate at its own drain like a balanced stage
-xm12 cmr_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=10 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of one unit
-xm13 bleed_cmr vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; two unit tail fingers
+xm12 cmr_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=10 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of one unit
+xm13 bleed_cmr vtail_fb vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; two unit tail fingers
 xm14 bleed_cmr bleed_cmr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; bleed diode of a stage
 xm15 vcmr bleed_cmr vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=2 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; stage bleed fraction for one unit
-xr1 vdd vcmr_mid vss rppd w=4u l=36.87u b=0 ; 2.41 kohm, half of the one-unit load
-xr2 vcmr_mid vcmr vss rppd w=4u l=36.87u b=0 ; 2.41 kohm, half of the one-unit load
+xr1 vdd vcmr_mid vss rppd w=4u l=32.89u b=0 ; 2.16 kohm, half of the one-unit load
+xr2 vcmr_mid vcmr vss rppd w=4u l=32.89u b=0 ; 2.16 kohm, half of the one-unit load
 
-* test step of 50 mV across the replica inputs
-* A step this small keeps the replica's bleeders saturated, so it sets the stages' small-signal gain.
-xr3 replica_inp vcmr vss rppd w=1u l=38.2u b=0 ; 10 kohm, half of R1
-xr4 vcmr replica_inn vss rppd w=1u l=38.2u b=0 ; 10 kohm, half of R1
+* test step of 20 mV across the replica inputs
+* A step this small stays within the pair's linear range at ff_cold, so the servo sets the stages'
+* small-signal gain.
+xr3 replica_inp vcmr vss rppd w=1u l=7.63u b=0 ; 2 kohm, half of R1
+xr4 vcmr replica_inn vss rppd w=1u l=7.63u b=0 ; 2 kohm, half of R1
 
 * replica stage, three 4-finger units a side
 xm16 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
@@ -35,39 +37,55 @@ xm18 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1
 xm19 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
 xm20 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
 xm21 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
-xm22 replica_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=60 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of six units
-xr5 vdd replica_outp vss rppd w=4u l=24.48u b=0 ; 1.61 kohm, the stage load for 12 fingers a side
-xr6 vdd replica_outn vss rppd w=4u l=24.48u b=0 ; 1.61 kohm, the stage load for 12 fingers a side
+xm22 replica_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=60 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of six units
+xr5 vdd replica_outp vss rppd w=4u l=21.84u b=0 ; 1.44 kohm, the stage load for 12 fingers a side
+xr6 vdd replica_outn vss rppd w=4u l=21.84u b=0 ; 1.44 kohm, the stage load for 12 fingers a side
 
 * replica bleed
-xm23 bleed_replica vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; two unit tail fingers
+xm23 bleed_replica vtail_fb vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; two unit tail fingers
 xm24 bleed_replica bleed_replica vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; bleed diode of a stage
 xm25 replica_outp bleed_replica vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; stage bleed fraction for three units
 xm26 replica_outn bleed_replica vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
 
-* The servo sets replica_outn - replica_outp to the 5 uA drop across R2. That current also loads replica_outn,
-* so the replica's step gain is (R2 + R_L) / R1, with R1 = 10 kohm and R_L = 1.61 kohm.
-xr7 replica_outn gain_ref vss rppd w=1u l=260.7u b=0 ; R2
+* The servo sets replica_outn - replica_outp to the 5 uA drop across R2, which holds the replica's
+* gain at R2 / R1. Both outputs carry the 5 uA, so the load adds no offset of its own.
+xr7 replica_outn gain_ref vss rppd w=1u l=50.4u b=0 ; R2, a gain of 3.25 in the replica, which puts the stages near 9.7 dB
+xr7b replica_outp balance_ref vss rppd w=1u l=50.4u b=0 ; matched to R2
 
 * gain amplifier
 xm27 amp_load_p replica_outp amp_tail vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; weak inversion keeps the tail saturated at 1.08 V
 xm28 amp_load_n gain_ref amp_tail vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; matched input
 xm29 amp_load_p amp_load_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; load diode
 xm30 amp_load_n amp_load_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; load diode
-xm31 vtail amp_load_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; output source, unity mirror
+xm31 limit_drain amp_load_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; output source, unity mirror
 xm32 amp_sink amp_load_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; unity mirror
 xm33 amp_sink amp_sink vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; diode near the tail gate voltage, so the output copy sees its own drain voltage
 xm34 vtail amp_sink vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; output sink, unity mirror
+
 xc1 vtail vss cap_cmim w=20u l=20u ; 0.6 pF, sets the dominant pole with the stage tails
+
+* Start the operating point near the servo's own solution. Above about 0.55 V on vtail the replica's
+* tails leave saturation and its gain falls back under the target, which makes a second, false
+* solution that a supply ramp never reaches but Newton's method can.
+.nodeset v(vtail)=0.4
+
+* Limit vtail to about the gate voltage of a tail finger at 15 uA, one and a half to two times its
+* working current. Without the limit the servo has a second solution with vtail near 0.7 V, where
+* the replica's tails have left saturation, its gain has fallen under the target and the amplifier
+* keeps pushing up.
+xm54 limit_gate pbias vdd vdd sg13_lv_pmos w=6u l=2u ng=1 ad=1.14p as=1.14p pd=6.38u ps=6.38u ; 15 uA
+xm55 limit_gate limit_gate limit_mid vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; level shift, matched to xm57
+xm56 limit_mid limit_mid vss vss sg13_lv_nmos w=5u l=0.2u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; one tail finger
+xm57 limit_drain limit_gate vtail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; follows the output source, cuts it off above the limit
 
 * input common mode
 xm35 vcm vcm cm_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
 xm36 vcm vcm cm_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
-xm37 cm_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=20 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of two units
-xm38 bleed_cm vtail_fb vss vss sg13_lv_nmos w=5u l=0.4u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; two unit tail fingers
+xm37 cm_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=20 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of two units
+xm38 bleed_cm vtail_fb vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; two unit tail fingers
 xm39 bleed_cm bleed_cm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; bleed diode of a stage
 xm40 vcm bleed_cm vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=4 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; stage bleed fraction for two units
-xr8 vdd vcm vss rppd w=4u l=36.87u b=0 ; 2.41 kohm, the stage load for two units
+xr8 vdd vcm vss rppd w=4u l=32.89u b=0 ; 2.16 kohm, the stage load for two units
 
 * rectifier unit replica
 xm41 unit_drain vrect_fb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; rect unit
