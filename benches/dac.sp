@@ -1,21 +1,23 @@
-Trim DAC transfer
+Trim DAC span on the limiting chain
 
-* Trim DAC schematic, which sits inside the drawn chain
-.include $ROOT/cells/pld_dac.spice
+.include $ROOT/cells/pld_chain.spice
 
+* supply
 vdd vdd 0 {vdd}
+vss vss 0 0
 
-* Reference current from the bias block
-iidac vdd idac 10u
+* bias block with both servo loops closed
+ibias vdd ibias 20u
+xbias ibias vtail vtail vcm vrect vrect idac vdd vss pld_bias
 
-* Stage 1 loads and its pair current less the bleed
-xloadp vdd outp vss rppd w=10u l=6.85u b=0 ; 185 ohm as in pld_lim_in
-xloadn vdd outn vss rppd w=10u l=6.85u b=0 ; 185 ohm as in pld_lim_in
-ipairp outp vss 1.5m
-ipairn outn vss 1.5m
-vvss vss 0 0
+* differential input around vcm
+vsweep sweep 0 dc 0
+edrive_p drive_p vcm sweep 0 0.5
+edrive_n drive_n vcm sweep 0 -0.5
+rsource_p drive_p inp 12.5
+rsource_n drive_n inn 12.5
 
-* Drive the code through kit inverters
+* trim code and half through kit inverters
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
@@ -23,7 +25,7 @@ vc3 c3 0 0
 vc4 c4 0 0
 vc5 c5 0 0
 vc6 c6 0 0
-vch ch 0 0
+vc7 c7 0 0
 xd0 t0 c0 vdd vss sg13g2_inv_1
 xd1 t1 c1 vdd vss sg13g2_inv_1
 xd2 t2 c2 vdd vss sg13g2_inv_1
@@ -31,77 +33,72 @@ xd3 t3 c3 vdd vss sg13g2_inv_1
 xd4 t4 c4 vdd vss sg13g2_inv_1
 xd5 t5 c5 vdd vss sg13g2_inv_1
 xd6 t6 c6 vdd vss sg13g2_inv_2
-xdh half ch vdd vss sg13g2_inv_1
+xd7 half c7 vdd vss sg13g2_inv_1
 
-xdac outp outn t0 t1 t2 t3 t4 t5 t6 half idac vdd vss pld_dac
+xchain inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n vtail idac t0 t1 t2 t3 t4 t5 t6 half vdd vss pld_chain
+
+* stage 6 output
+eout out 0 o6p o6n 1
 
 .control
 set num_threads=1
-save outp outn vdd
+save v(out) v(vdd)
 op
 let supply_now = v(vdd)
 set supply = $&supply_now
-set diffs = ( )
 
-* Step through every code with half low
-alter vch dc = $supply
-foreach b6 $supply 0
-  foreach b5 $supply 0
-    foreach b4 $supply 0
-      foreach b3 $supply 0
-        foreach b2 $supply 0
-          foreach b1 $supply 0
-            foreach b0 $supply 0
-              alter vc6 dc = $b6
-              alter vc5 dc = $b5
-              alter vc4 dc = $b4
-              alter vc3 dc = $b3
-              alter vc2 dc = $b2
-              alter vc1 dc = $b1
-              alter vc0 dc = $b0
-              op
-              let out = v(outp) - v(outn)
-              set diffs = ( $diffs $&out )
-            end
-          end
-        end
-      end
-    end
+* Find the input that zeroes stage 6 for each trial. Bit 7 of a trial is half, so 192 is code 64 with half high.
+foreach trial 0 63 64 65 127 192
+  echo dac: trial $trial
+
+  * set the code bits
+  let rest = $trial
+  foreach bit 0 1 2 3 4 5 6 7
+    let level = (1 - (rest - 2 * floor(rest / 2))) * $supply
+    alter vc$bit dc = $&level
+    let rest = floor(rest / 2)
   end
+
+  * A failed meas keeps the vector's old value, so each one starts from 1 V, far outside the sweep.
+  dc vsweep -20e-3 20e-3 200e-6
+  let coarse_crossing = 1
+  meas dc coarse_crossing when v(out)=0
+  if coarse_crossing > 0.5
+    echo dac: no zero crossing within 20 mV at trial $trial
+    quit 1
+  end
+
+  * refine around the coarse crossing
+  let low = coarse_crossing - 100e-6
+  let high = coarse_crossing + 100e-6
+  dc vsweep $&low $&high 2e-6
+  let crossing = 1
+  meas dc crossing when v(out)=0
+  if crossing > 0.5
+    echo dac: no zero crossing in the fine sweep at trial $trial
+    quit 1
+  end
+  set zero_$trial = $&crossing
 end
 
-* Add half at code 64
-alter vc6 dc = 0
-alter vc5 dc = $supply
-alter vc4 dc = $supply
-alter vc3 dc = $supply
-alter vc2 dc = $supply
-alter vc1 dc = $supply
-alter vc0 dc = $supply
-alter vch dc = 0
-op
-let with_half = v(outp) - v(outn)
+* collect the crossings
+let zero_0 = $zero_0
+let zero_63 = $zero_63
+let zero_64 = $zero_64
+let zero_65 = $zero_65
+let zero_127 = $zero_127
+let zero_half = $zero_192
 
-* Collect the codes into one vector
-let diff = vector(128)
-let index = 0
-foreach value $diffs
-  let diff[index] = $value
-  let index = index + 1
-end
-
-* Reduce to input-referred figures
-let stage_gain = 3.16
-let step = (diff[0] - diff[127]) / 127
-let steps = diff[0,126] - diff[1,127]
-let dnl = steps / step - 1
-let dac_lsb_uv = step / stage_gain * 1e6
-let dac_span_mv = (diff[0] - diff[127]) / 2 / stage_gain * 1e3
-let dac_dnl_carry_uv = (diff[63] - diff[64] - step) / stage_gain * 1e6
-let dac_dnl_max_lsb = vecmax(abs(dnl))
-let dac_zero_uv = diff[64] / stage_gain * 1e6
-let dac_half_lsb = (with_half - diff[64]) / step
-print dac_lsb_uv dac_span_mv dac_dnl_carry_uv dac_dnl_max_lsb dac_zero_uv dac_half_lsb
+* reduce to input-referred figures
+let lsb = (zero_127 - zero_0) / 127
+let dac_span_neg_mv = (zero_64 - zero_0) * 1e3
+let dac_span_pos_mv = (zero_127 - zero_64) * 1e3
+let dac_lsb_uv = lsb * 1e6
+let dac_step_mid_uv = (zero_65 - zero_64) * 1e6
+let dac_dnl_carry_uv = (zero_64 - zero_63 - lsb) * 1e6
+let dac_half_lsb = (zero_64 - zero_half) / lsb
+let dac_zero_uv = zero_64 * 1e6
+print dac_span_neg_mv dac_span_pos_mv dac_lsb_uv dac_step_mid_uv dac_dnl_carry_uv dac_half_lsb dac_zero_uv
 .endc
 
 .end

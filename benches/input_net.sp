@@ -35,7 +35,7 @@ xinput rfin inp inn vcm short vdd vss pld_input
 
 * stage 1 loaded by stage 2, and the input rectifier
 xstage1 inp inn o1p o1n vtail vdd vss pld_lim_in
-xstage2 o1p o1n o2p o2n vtail vdd vss pld_lim scale=1
+xstage2 o1p o1n o2p o2n vtail vdd vss pld_lim nf=12
 xrect0 inp inn vout vrect vdd vss pld_rect
 xlpf vout vss pld_lpf
 

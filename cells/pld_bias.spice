@@ -98,8 +98,8 @@ xm47 vsense unit_mirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=4 ad=1.52p as=2.12
 
 * current-setting resistors
 xr9 vref vss vss rppd w=2u l=38.2u b=0 ; 5 kohm, 0.1 V reference
-xr10 vsense vsense_mid vss rsil w=1u l=171.6u b=0 ; 1.19 kohm
-xr11 vsense_mid vss vss rsil w=1u l=171.6u b=0 ; 1.19 kohm, 2.39 kohm in all sets a 10.5 uA unit for a slope of 8 mV/dB at tt
+xr10 vsense vsense_mid vss rsil w=1u l=186.7u b=0 ; 1.3 kohm
+xr11 vsense_mid vss vss rsil w=1u l=186.7u b=0 ; 1.3 kohm, 2.6 kohm in all sets a 9.6 uA unit for a slope of 8 mV/dB at tt
 
 * rectifier amplifier
 xm48 vrect vsense rect_amp_tail vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=2.72p pd=8.38u ps=16.68u ; weak inversion for low offset, long for output resistance

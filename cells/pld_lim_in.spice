@@ -47,22 +47,22 @@ xm39 outp inn tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=10 ad=0.2755p as=0.31
 xm40 outp inn tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=10 ad=0.2755p as=0.319p pd=1.83u ps=2.09u ; matched unit
 
 * tail
-xm41 tail vtail vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=380 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; twice the stage 2 tail
+xm41 tail vtail vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=300 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; 2.8 mA at tt, which holds gm low enough for the trim DAC to span 8 mV
 
-* Bleed about an eighth of each side's current past the loads, so the output common mode
+* Bleed about a third of each side's current past the loads, so the output common mode
 * follows the later stages from tt to ss_hot. Four bleeder units a side keep their offset small.
 xm42 bleed vtail vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; two unit tail fingers
 xm43 bleed bleed vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; bleed diode of a stage
-xm44 outp bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=8 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; seven fingers, 0.08 of the side current
-xm45 outp bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=8 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
-xm46 outp bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=8 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
-xm47 outp bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=8 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
-xm48 outn bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=8 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
-xm49 outn bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=8 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
-xm50 outn bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=8 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
-xm51 outn bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=8 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
+xm44 outp bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; six fingers, a third of the side current with the other three units
+xm45 outp bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
+xm46 outp bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
+xm47 outp bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
+xm48 outn bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
+xm49 outn bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
+xm50 outn bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
+xm51 outn bleed vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
 
 * loads
-xr1 vdd outp vss rppd w=10u l=5.69u b=0 ; 155 ohm for the stage gain, 57 um2 keeps the load offset near 0.15 mV
-xr2 vdd outn vss rppd w=10u l=5.69u b=0 ; matched load
+xr1 vdd outp vss rppd w=10u l=6.85u b=0 ; 185 ohm for the stage gain, 57 um2 keeps the load offset near 0.15 mV
+xr2 vdd outn vss rppd w=10u l=6.85u b=0 ; matched load
 .ends pld_lim_in
