@@ -24,10 +24,11 @@ build/pld_sar_tb.vvp: rtl/pld_sar_tb.sv rtl/pld_sar.sv
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ rtl/pld_sar_tb.sv rtl/pld_sar.sv
 
-# Draw the limiting chain, mark its resistors and extract one device per drawn unit
+# Draw the limiting chain, mark its resistors, extract one device per drawn unit and print
+# the wiring capacitance of each side of every pair
 layout: build/layout/pld_chain.spice
 
-build/layout/pld_chain.spice: layout/pld_chain.tcl layout/extblock.py layout/extract.tcl scripts/merge_extracted.tcl cells/pld_chain.spice cells/pld_lim_in.spice cells/pld_lim.spice cells/pld_dac.spice
+build/layout/pld_chain.spice: layout/pld_chain.tcl layout/draw.tcl layout/pld_lim.tcl layout/pld_lim_in.tcl layout/pld_dac.tcl layout/extblock.py layout/extract.tcl scripts/merge_extracted.tcl scripts/pair_capacitance.tcl cells/pld_chain.spice cells/pld_lim_in.spice cells/pld_lim.spice cells/pld_dac.spice
 	rm -rf build/layout
 	@mkdir -p build
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pld_chain.tcl </dev/null >build/layout.log 2>&1 || (cat build/layout.log; exit 1)
@@ -35,6 +36,7 @@ build/layout/pld_chain.spice: layout/pld_chain.tcl layout/extblock.py layout/ext
 	$(KLAYOUT) -b -r layout/extblock.py -rd gds=build/layout/pld_chain.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/extract.log 2>&1 || (cat build/layout/extract.log; exit 1)
 	tclsh scripts/merge_extracted.tcl build/layout/pld_chain.hier.spice cells/pld_chain.spice $@ pld_chain
+	tclsh scripts/pair_capacitance.tcl $@ || (rm -f $@; exit 1)
 
 # Redraw the committed picture of the layout
 layout_png: build/layout/pld_chain.spice layout/pld_chain_png.py

@@ -6,7 +6,7 @@
 xm1 ibias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; strong inversion, drain-voltage error about 1 percent per 0.1 V
 xm2 pbias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 20 uA into the PMOS reference
 xm3 pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=2.72p pd=8.38u ps=16.68u ; 1.25 uA/um, same density as the rectifier mirror
-xm4 amp_tail ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 10 uA gain amplifier tail
+xm4 amp_tail ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 20 uA gain amplifier tail
 xm5 replica_inn ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 5 uA test step sink
 xm6 gain_ref ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 5 uA gain reference sink
 xm6b balance_ref ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; the same 5 uA from the other replica output
@@ -53,14 +53,15 @@ xr7 replica_outn gain_ref vss rppd w=1u l=50.4u b=0 ; R2, a gain of 3.25 in the 
 xr7b replica_outp balance_ref vss rppd w=1u l=50.4u b=0 ; matched to R2
 
 * gain amplifier
-xm27 amp_load_p replica_outp amp_tail vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; weak inversion keeps the tail saturated at 1.08 V
-xm28 amp_load_n gain_ref amp_tail vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; matched input
+xm27 amp_load_p replica_outp amp_tail vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; moderate inversion, so the pair stays saturated with its gates at the supply while the tails start
+xm28 amp_load_n gain_ref amp_tail vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matched input
 xm29 amp_load_p amp_load_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; load diode
 xm30 amp_load_n amp_load_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; load diode
-xm31 limit_drain amp_load_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; output source, unity mirror
-xm32 amp_sink amp_load_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; unity mirror
-xm33 amp_sink amp_sink vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; diode near the tail gate voltage, so the output copy sees its own drain voltage
-xm34 vtail amp_sink vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; output sink, unity mirror
+xm31 limit_drain amp_load_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=8 ad=0.76p as=0.76p pd=4.38u ps=4.38u ; output source, four times the branch, so the tail gates slew at 0.5 V/us from the supply ramp
+xm32 amp_sink amp_load_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=8 ad=0.76p as=0.76p pd=4.38u ps=4.38u ; four times the branch
+xm33 amp_sink amp_sink vss vss sg13_lv_nmos w=4u l=4u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; diode near the tail gate voltage, so the output copy sees its own drain voltage
+xm34 vtail amp_sink vss vss sg13_lv_nmos w=4u l=4u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; output sink, unity mirror
+
 
 xc1 vtail vss cap_cmim w=20u l=20u ; 0.6 pF, sets the dominant pole with the stage tails
 
@@ -69,14 +70,21 @@ xc1 vtail vss cap_cmim w=20u l=20u ; 0.6 pF, sets the dominant pole with the sta
 * solution that a supply ramp never reaches but Newton's method can.
 .nodeset v(vtail)=0.4
 
-* Limit vtail to about the gate voltage of a tail finger at 15 uA, one and a half to two times its
-* working current. Without the limit the servo has a second solution with vtail near 0.7 V, where
-* the replica's tails have left saturation, its gain has fallen under the target and the amplifier
-* keeps pushing up.
-xm54 limit_gate pbias vdd vdd sg13_lv_pmos w=6u l=2u ng=1 ad=1.14p as=1.14p pd=6.38u ps=6.38u ; 15 uA
-xm55 limit_gate limit_gate limit_mid vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; level shift, matched to xm57
+* Limit vtail to the gate voltage of a tail finger at 25 uA, two to three times its working current.
+* Without the limit the servo has a second solution with vtail near 0.7 V, where the replica's tails
+* have left saturation, its gain has fallen under the target and the amplifier keeps pushing up.
+* The level shift runs at the density of the limiting device at full output, so the full 80 uA
+* passes until vtail reaches the limit.
+xm54 limit_gate pbias vdd vdd sg13_lv_pmos w=5u l=2u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; 25 uA
+xm55 limit_gate limit_gate limit_mid vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=1.9p as=1.9p pd=10.38u ps=10.38u ; level shift, a quarter of xm57 less a fifth
 xm56 limit_mid limit_mid vss vss sg13_lv_nmos w=5u l=0.2u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; one tail finger
-xm57 limit_drain limit_gate vtail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; follows the output source, cuts it off above the limit
+xm57 limit_drain limit_gate vtail vss sg13_lv_nmos w=8u l=0.5u ng=1 m=4 ad=1.52p as=1.52p pd=8.38u ps=8.38u ; passes the output source, cuts it off above the limit
+
+
+* Start the tails from the supply ramp. While the replica draws no current its tail node follows its
+* gates to about 0.7 V and this device charges vtail, until the replica conducts and its tail node
+* falls under vtail.
+xm58 vdd replica_tail vtail vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; tens of microamps at start, nanoamps once running
 
 * input common mode
 xm35 vcm vcm cm_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit

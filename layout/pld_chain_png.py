@@ -1,12 +1,17 @@
 # Picture of the pld_chain layout
 
 # Run as: klayout -zz -r layout/pld_chain_png.py -rd gds=build/layout/pld_chain.gds -rd png=doc/pld_chain_layout.png
-# The layer colours come from the kit's layer properties. The chain is tall and narrow, so
-# the picture is drawn at a small fixed height to keep the file near 100 kB.
+# The whole chain stands on the left and stage 2 on the right, drawn large enough to read its
+# rows. Stage 2 lies between the o1p and o2p port labels, which sit just below the tops of
+# stages 1 and 2, and across the active area in that band. The layer colours come from the
+# kit's layer properties.
 import os
 import pya
 
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+height = 1400
+scale = 14.0
+gap = 40
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -26,9 +31,33 @@ while not layer.at_end():
         node.visible = False
     layer.next()
 
-box = view.cellview(0).cell.dbbox().enlarged(2.0, 2.0)
-height = 1600
-width = max(200, int(height * box.width() / box.height()))
-view.zoom_box(box)
-view.save_image(png, width, height)
-print(f"pld_chain_png: wrote {png}, {width} x {height}, {os.path.getsize(png) // 1024} kB")
+# Find the port labels that bound stage 2
+cell = view.cellview(0).cell
+layout = view.cellview(0).layout()
+labels = {}
+for index in layout.layer_indexes():
+    for shape in cell.shapes(index).each():
+        if shape.is_text():
+            labels[shape.text.string] = shape.text.trans.disp.y * layout.dbu
+for name in ("o1p", "o2p"):
+    if name not in labels:
+        raise RuntimeError(f"no {name} label in {gds}")
+
+chain = cell.dbbox().enlarged(2.0, 2.0)
+band = pya.Box(cell.bbox().left, int((labels["o1p"] + 0.3) / layout.dbu), cell.bbox().right, int((labels["o2p"] + 0.3) / layout.dbu))
+active = (pya.Region(cell.begin_shapes_rec(layout.layer(1, 0))) & pya.Region(band)).bbox()
+stage = pya.DBox(active.left * layout.dbu, band.bottom * layout.dbu, active.right * layout.dbu, band.top * layout.dbu).enlarged(1.0, 0.0)
+
+# Draw both views and set them side by side
+view.zoom_box(chain)
+whole = view.get_image(max(200, int(height * chain.width() / chain.height())), height)
+view.zoom_box(stage)
+large = view.get_image(int(scale * stage.width()), int(scale * stage.height()))
+picture = pya.QImage(whole.width() + gap + large.width(), height, pya.QImage.Format_RGB32)
+picture.fill(0xffffff)
+painter = pya.QPainter(picture)
+painter.drawImage(0, 0, whole)
+painter.drawImage(whole.width() + gap, (height - large.height()) // 2, large)
+painter.end()
+picture.save(png)
+print(f"pld_chain_png: wrote {png}, {picture.width()} x {picture.height()}, {os.path.getsize(png) // 1024} kB")

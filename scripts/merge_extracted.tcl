@@ -133,8 +133,9 @@ proc merge::format_value {value unit} {
 }
 
 # Merge the fingers of every drawn unit of top into one device. An instance named NAME__K
-# is part K of the unit NAME. A unit whose every terminal sits on one net is a shorted
-# dummy and is dropped. Returns a dict of devices, capacitors and counts.
+# is part K of the unit NAME. A MOS unit whose every terminal sits on one net, and a
+# resistor with both ends on one net, is a shorted dummy and is dropped. Returns a dict of
+# devices, capacitors and counts.
 proc merge::merge {circuits top} {
     if {![dict exists $circuits $top]} {
         fail "no subcircuit $top (found [dict keys $circuits])"
@@ -262,6 +263,9 @@ proc merge::merge_unit {unit parts} {
                 fail "$unit: [llength $parts] parts of $model; only MOS units are merged"
             }
             lassign [lindex $parts 0] nodes - params
+            if {[lindex $nodes 0] eq [lindex $nodes 1]} {
+                return dummy
+            }
             return [list $unit $nodes $model $params]
         }
     }
@@ -313,14 +317,20 @@ proc merge::merge_mos {unit model parts} {
     if {[llength $channel] == 1 && [lindex $channel 0] eq $gate} {
         return dummy
     }
-    if {[llength $channel] != 2} {
+    if {[llength $channel] == 1} {
+        # A capacitor unit has drain and source on one net and keeps half its junction on each
+        set drain [lindex $channel 0]
+        set source $drain
+        dict set area $drain [expr {[dict get $area $drain] / 2.0}]
+        dict set perimeter $drain [expr {[dict get $perimeter $drain] / 2.0}]
+    } elseif {[llength $channel] != 2} {
         fail "$unit: fingers join [llength $channel] channel nets ([join $channel {, }])"
-    }
-
-    # Take the source on the bulk where one terminal is there, so that the netlist reads as drawn
-    lassign $channel drain source
-    if {$drain eq $bulk} {
-        lassign [list $source $drain] drain source
+    } else {
+        # Take the source on the bulk where one terminal is there, so that the netlist reads as drawn
+        lassign $channel drain source
+        if {$drain eq $bulk} {
+            lassign [list $source $drain] drain source
+        }
     }
 
     # Write one finger with m copies and that finger's share of the junctions. The kit's model

@@ -76,6 +76,21 @@ test merge-capacitance {parallel capacitors add up, inside the units and at the 
     list [capacitor $lines inp outn] [capacitor $lines outn vss] [format %.2f [expr {[dict get $counts total] * 1e15}]]
 } -result {1.6f 4.05f 7.05}
 
+test merge-capacitor-counts {a unit with drain and source on one net stays, a dummy load goes} -body {
+    lassign [merged merge_capacitor.spice] counts
+    list [dict get $counts devices] [dict get $counts fingers] [dict get $counts dropped]
+} -result {1 7 1}
+
+test merge-capacitor-unit {a capacitor unit keeps half of every finger's junction on each terminal} -body {
+    lassign [merged merge_capacitor.spice] counts lines
+    line_of $lines x2_xm14
+} -result {x2_xm14 outn inp outn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=6 ad=0.24p as=0.24p pd=1.81333u ps=1.81333u pre_layout=0}
+
+test merge-dummy-load {a dummy load's body capacitance lands between its net and the substrate} -body {
+    lassign [merged merge_capacitor.spice] counts lines
+    list [capacitor $lines vdd vss] [capacitor $lines inp outn]
+} -result {2f 0.2f}
+
 test merge-two-gates {parts of one unit on two gates fail} -body {
     merged merge_two_gates.spice
 } -returnCodes error -match glob -result {*x1_xm1: fingers on gates inp and vdd*}
