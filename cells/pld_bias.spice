@@ -26,9 +26,12 @@ xr2 vcmr_mid vcmr vss rppd w=4u l=32.89u b=0 ; 2.16 kohm, half of the one-unit l
 
 * test step of 20 mV across the replica inputs
 * A step this small stays within the pair's linear range at ff_cold, so the servo sets the stages'
-* small-signal gain.
-xr3 replica_inp vcmr vss rppd w=1u l=7.63u b=0 ; 2 kohm, half of R1
-xr4 vcmr replica_inn vss rppd w=1u l=7.63u b=0 ; 2 kohm, half of R1
+* small-signal gain. A fifth of R1 is rsil, so the gain falls slightly with temperature and the
+* tails keep their headroom at ss_hot.
+xr3a replica_inp step_p vss rppd w=1u l=6.04u b=0 ; 1.64 kohm of rppd in each half of R1
+xr3b step_p vcmr vss rsil w=1u l=58.6u b=0 ; 0.41 kohm of rsil, which lowers the gain target 0.3 dB at 85 C and raises it 0.35 dB at -40 C
+xr4a vcmr step_n vss rsil w=1u l=58.6u b=0 ; matched to xr3b
+xr4b step_n replica_inn vss rppd w=1u l=6.04u b=0 ; matched to xr3a
 
 * replica stage, three 4-finger units a side
 xm16 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
@@ -49,16 +52,16 @@ xm26 replica_outn bleed_replica vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad
 
 * The servo sets replica_outn - replica_outp to the 5 uA drop across R2, which holds the replica's
 * gain at R2 / R1. Both outputs carry the 5 uA, so the load adds no offset of its own.
-xr7 replica_outn gain_ref vss rppd w=1u l=50.4u b=0 ; R2, a gain of 3.25 in the replica, which puts the stages near 9.7 dB
-xr7b replica_outp balance_ref vss rppd w=1u l=50.4u b=0 ; matched to R2
+xr7 replica_outn gain_ref vss rppd w=1u l=49u b=0 ; R2, a gain of 3.1 at 27 C
+xr7b replica_outp balance_ref vss rppd w=1u l=49u b=0 ; matched to R2
 
 * gain amplifier
-xm27 amp_load_p replica_outp amp_tail vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; moderate inversion, so the pair stays saturated with its gates at the supply while the tails start
-xm28 amp_load_n gain_ref amp_tail vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matched input
-xm29 amp_load_p amp_load_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; load diode
-xm30 amp_load_n amp_load_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; load diode
-xm31 limit_drain amp_load_p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=8 ad=0.76p as=0.76p pd=4.38u ps=4.38u ; output source, four times the branch, so the tail gates slew at 0.5 V/us from the supply ramp
-xm32 amp_sink amp_load_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=8 ad=0.76p as=0.76p pd=4.38u ps=4.38u ; four times the branch
+xm27 amp_load_p replica_outp amp_tail vss sg13_lv_nmos w=16u l=1u ng=1 ad=3.04p as=3.04p pd=16.38u ps=16.38u ; weak inversion, for the least offset from the mirrors' own errors
+xm28 amp_load_n gain_ref amp_tail vss sg13_lv_nmos w=16u l=1u ng=1 ad=3.04p as=3.04p pd=16.38u ps=16.38u ; matched input
+xm29 amp_load_p amp_load_p vdd vdd sg13_lv_pmos w=16u l=2u ng=1 m=2 ad=3.04p as=3.04p pd=16.38u ps=16.38u ; load diode, wide so its drop leaves the input pair saturated at ss_hot
+xm30 amp_load_n amp_load_n vdd vdd sg13_lv_pmos w=16u l=2u ng=1 m=2 ad=3.04p as=3.04p pd=16.38u ps=16.38u ; load diode
+xm31 limit_drain amp_load_p vdd vdd sg13_lv_pmos w=16u l=2u ng=1 m=8 ad=3.04p as=3.04p pd=16.38u ps=16.38u ; output source, four times the branch, so the tail gates slew at 0.5 V/us from the supply ramp
+xm32 amp_sink amp_load_n vdd vdd sg13_lv_pmos w=16u l=2u ng=1 m=8 ad=3.04p as=3.04p pd=16.38u ps=16.38u ; four times the branch
 xm33 amp_sink amp_sink vss vss sg13_lv_nmos w=4u l=4u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; diode near the tail gate voltage, so the output copy sees its own drain voltage
 xm34 vtail amp_sink vss vss sg13_lv_nmos w=4u l=4u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; output sink, unity mirror
 
@@ -75,8 +78,8 @@ xc1 vtail vss cap_cmim w=20u l=20u ; 0.6 pF, sets the dominant pole with the sta
 * have left saturation, its gain has fallen under the target and the amplifier keeps pushing up.
 * The level shift runs at the density of the limiting device at full output, so the full 80 uA
 * passes until vtail reaches the limit.
-xm54 limit_gate pbias vdd vdd sg13_lv_pmos w=5u l=2u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; 25 uA
-xm55 limit_gate limit_gate limit_mid vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=1.9p as=1.9p pd=10.38u ps=10.38u ; level shift, a quarter of xm57 less a fifth
+xm54 limit_gate pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=1.52p pd=8.38u ps=8.38u ; 40 uA
+xm55 limit_gate limit_gate limit_mid vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=1.14p as=1.14p pd=6.38u ps=6.38u ; level shift
 xm56 limit_mid limit_mid vss vss sg13_lv_nmos w=5u l=0.2u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; one tail finger
 xm57 limit_drain limit_gate vtail vss sg13_lv_nmos w=8u l=0.5u ng=1 m=4 ad=1.52p as=1.52p pd=8.38u ps=8.38u ; passes the output source, cuts it off above the limit
 
