@@ -7,10 +7,10 @@ xm1 ibias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u p
 xm2 pbias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 20 uA into the PMOS reference
 xm3 pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=2.72p pd=8.38u ps=16.68u ; 1.25 uA/um, same density as the rectifier mirror
 xm4 amp_tail ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 20 uA gain amplifier tail
-xm5 replica_inn ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 5 uA test step sink
-xm6 gain_ref ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 5 uA gain reference sink
-xm6b balance_ref ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; the same 5 uA from the other replica output
-xm7 replica_inp pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 5 uA test step source
+xm5 replica_inn ibias vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=0.76p as=0.76p pd=4.38u ps=4.38u ; 5 uA test step sink, large so that its ratio to the gain reference holds to about 1 percent
+xm6 gain_ref ibias vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=0.76p as=0.76p pd=4.38u ps=4.38u ; 5 uA gain reference sink
+xm6b balance_ref ibias vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=0.76p as=0.76p pd=4.38u ps=4.38u ; the same 5 uA from the other replica output
+xm7 replica_inp pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=1.52p as=1.52p pd=8.38u ps=8.38u ; 5 uA test step source
 xm8 vref pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=2.72p pd=8.38u ps=16.68u ; 20 uA into the rppd reference
 xm9 rect_amp_tail pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; 10 uA rectifier amplifier tail
 xm10 idac pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; 10 uA DAC reference
@@ -24,36 +24,42 @@ xm15 vcmr bleed_cmr vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=2 ad=0.4275p as=
 xr1 vdd vcmr_mid vss rppd w=4u l=32.89u b=0 ; 2.16 kohm, half of the one-unit load
 xr2 vcmr_mid vcmr vss rppd w=4u l=32.89u b=0 ; 2.16 kohm, half of the one-unit load
 
-* test step of 20 mV across the replica inputs
-* A step this small stays within the pair's linear range at ff_cold, so the servo sets the stages'
-* small-signal gain. A fifth of R1 is rsil, so the gain falls slightly with temperature and the
+* test step of 30 mV across the replica inputs
+* The step compresses the replica by about 4 percent at tt and 8 percent at ss_cold, where the pairs
+* run at their lowest density. R2 makes up the 4 percent. A fifth of R1 is rsil, so the gain falls slightly with temperature and the
 * tails keep their headroom at ss_hot.
-xr3a replica_inp step_p vss rppd w=1u l=6.04u b=0 ; 1.64 kohm of rppd in each half of R1
-xr3b step_p vcmr vss rsil w=1u l=58.6u b=0 ; 0.41 kohm of rsil, which lowers the gain target 0.3 dB at 85 C and raises it 0.35 dB at -40 C
-xr4a vcmr step_n vss rsil w=1u l=58.6u b=0 ; matched to xr3b
-xr4b step_n replica_inn vss rppd w=1u l=6.04u b=0 ; matched to xr3a
+xr3 replica_inp vcmr vss rppd w=1u l=11.27u b=0 ; 3 kohm, half of R1
+xr4 vcmr replica_inn vss rppd w=1u l=11.27u b=0 ; 3 kohm, half of R1
 
-* replica stage, three 4-finger units a side
-xm16 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
-xm17 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
-xm18 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
-xm19 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
-xm20 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
-xm21 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
-xm22 replica_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=60 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of six units
-xr5 vdd replica_outp vss rppd w=4u l=21.84u b=0 ; 1.44 kohm, the stage load for 12 fingers a side
-xr6 vdd replica_outn vss rppd w=4u l=21.84u b=0 ; 1.44 kohm, the stage load for 12 fingers a side
+* replica stage, six 4-finger units a side
+* Six units a side hold the replica's own offset near 2.6 mV, a twelfth of the step, so that no
+* sample leaves the replica short of the target gain.
+xm16_1 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm16_2 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm16_3 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm16_4 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm16_5 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm16_6 replica_outp replica_inp replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm19_1 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm19_2 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm19_3 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm19_4 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm19_5 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm19_6 replica_outn replica_inn replica_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm22 replica_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=120 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of twelve units
+xr5 vdd replica_outp vss rppd w=4u l=10.78u b=0 ; 718 ohm, the stage load for 24 fingers a side
+xr6 vdd replica_outn vss rppd w=4u l=10.78u b=0 ; 718 ohm, the stage load for 24 fingers a side
 
 * replica bleed
 xm23 bleed_replica vtail_fb vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; two unit tail fingers
 xm24 bleed_replica bleed_replica vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; bleed diode of a stage
-xm25 replica_outp bleed_replica vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; stage bleed fraction for three units
-xm26 replica_outn bleed_replica vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
+xm25 replica_outp bleed_replica vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=12 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; stage bleed fraction for six units
+xm26 replica_outn bleed_replica vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=12 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; matched bleeder
 
 * The servo sets replica_outn - replica_outp to the 5 uA drop across R2, which holds the replica's
 * gain at R2 / R1. Both outputs carry the 5 uA, so the load adds no offset of its own.
-xr7 replica_outn gain_ref vss rppd w=1u l=49u b=0 ; R2, a gain of 3.1 at 27 C
-xr7b replica_outp balance_ref vss rppd w=1u l=49u b=0 ; matched to R2
+xr7 replica_outn gain_ref vss rppd w=1u l=61.5u b=0 ; R2, a step gain of 2.68
+xr7b replica_outp balance_ref vss rppd w=1u l=61.5u b=0 ; matched to R2
 
 * gain amplifier
 xm27 amp_load_p replica_outp amp_tail vss sg13_lv_nmos w=16u l=1u ng=1 ad=3.04p as=3.04p pd=16.38u ps=16.38u ; weak inversion, for the least offset from the mirrors' own errors
@@ -109,8 +115,8 @@ xm47 vsense unit_mirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=4 ad=1.52p as=2.12
 
 * current-setting resistors
 xr9 vref vss vss rppd w=2u l=38.2u b=0 ; 5 kohm, 0.1 V reference
-xr10 vsense vsense_mid vss rsil w=1u l=186.7u b=0 ; 1.3 kohm
-xr11 vsense_mid vss vss rsil w=1u l=186.7u b=0 ; 1.3 kohm, 2.6 kohm in all sets a 9.6 uA unit for a slope of 8 mV/dB at tt
+xr10 vsense vsense_mid vss rsil w=1u l=193.8u b=0 ; 1.36 kohm
+xr11 vsense_mid vss vss rsil w=1u l=193.8u b=0 ; 1.36 kohm, 2.71 kohm in all sets a 9.2 uA unit for a slope of 8 mV/dB at tt
 
 * rectifier amplifier
 xm48 vrect vsense rect_amp_tail vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=2.72p pd=8.38u ps=16.68u ; weak inversion for low offset, long for output resistance

@@ -81,6 +81,113 @@ Bias current over budget
    The bias block drew 1.05 mA at ff_cold. The common-mode replica now has one
    unit and the rectifier mirror is 1:1.
 
+Fringe capacitance lost with the finger count
+   The kit's lv model card divides a device's outer fringe capacitance by its
+   finger count (cfrw = 2e-16/ng), so a unit written with ng fingers carries
+   1/ng of the fringe that its drawn fingers have. Twelve 1.45 um fingers at
+   V_GS = V_DS = 0.6 V give 21.6 fF of gate capacitance written with ng=12 and
+   27.9 fF written as one finger with m=12 or as twelve single fingers (bench
+   device_form at tt). Every cell, and every unit of the merged extraction,
+   is now one finger's device with m copies and ng=1. Written that way the
+   landed chain reached only 0.94 GHz at tt, 1.00 GHz at ss_hot, 0.92 GHz at
+   ss_cold and 0.87 GHz at ff_cold on its schematic (chain_ac at four
+   corners), against 1.49 GHz before.
+
+Bandwidth on the faithful netlist
+   Three things were tried before the stages were redesigned, each at tt,
+   ss_hot and ff_cold on chain_ac with the servo closed.
+
+   * Denser pairs. With the load resistance per unit width 28 percent lower
+     the chain gained 22 percent at tt, but the tails kept only 1 mV over
+     their saturation voltage at ss_hot. At 43 percent lower it gained
+     40 percent, with the tails 90 mV under it and 18.6 mA drawn.
+   * Neutralising devices of the pair's kind in place of the MIM capacitors,
+     drain and source on the opposite output and gate on the input. Off at
+     zero V_GS, such a finger couples 1.76 fF against the pair finger's
+     0.88 fF of C_gd (tt, 1 GHz), and it tracks C_gd over every corner, where
+     the MIM is 10 percent high at ss and low at ff. At the same fingers as
+     the pair, the chain went from 0.94 to 1.02 GHz at tt and from 0.88 to
+     1.09 GHz at ff_cold. One and a half times the pair's fingers gave 1.25
+     and 1.35 GHz with 0.7 to 0.9 dB of peaking. Twice gave 8 dB of peaking.
+   * A steeper taper (stages of 12, 9, 7, 5 and 4 fingers a unit). With
+     15 to 25 fF of wiring on each output the smaller stages lost more to
+     their fixed loads than they gained, and the chain was 6 to 8 percent
+     slower.
+
+   A probe of a stage between stages like itself, 25 fF of wiring a side
+   and the real rectifier, latch and bias loads, then showed what set the
+   rest. The bleeders' output conductance costs more than the drop they save
+   (more bleed left the tail margin flat at ss_hot), 0.13 um bleeders beat
+   0.2 um ones by 8 percent in bandwidth, and each 5 fF of wiring a side
+   costs about 5 percent. The stages now run at about 14 uA/um at tt
+   (25 kohm um of load per unit width), bleed 45 percent of the side current
+   through 0.13 um PMOS, neutralise with one and a half times the pair's
+   fingers, and keep their tails at 5/0.2 um. The schematic chain reaches
+   1.75 GHz at tt, 1.55 GHz at ss_hot, 1.47 GHz at ss_cold and 1.94 GHz at
+   ff_cold, with 0.8 to 2.6 dB of peaking between 2 and 3 GHz.
+
+Gain servo on a large step
+   The servo set the replica's gain for a 0.1 V step. At the new density
+   the pair's gm/Id at ff_cold is high enough that this step compressed the
+   replica by up to 13 percent, and the 5 uA gain reference, drawn from one
+   replica output only, shifted it by 5 uA times the load. The stage gains
+   came out 0.3 to 0.7 dB under the target, more at the cold corners. The
+   step is now 20 mV, both replica outputs carry the 5 uA, and a stage's
+   small-signal gain agrees with the replica's within 0.01 dB at every corner.
+
+Second solution of the gain servo
+   Above about 0.55 V on vtail the replica's tails leave saturation, its
+   gain falls back under the target and the amplifier keeps pushing up, so
+   the servo has a second solution near 0.7 V with the chain latched and
+   78 mA drawn. Newton's method landed there at tt and ss_hot, so chain_ac,
+   headroom and every other operating point failed. An NMOS in series with
+   the amplifier's output source now cuts it off about 60 to 100 mV above
+   the working point (0.46 to 0.52 V over the corners, against 0.36 to
+   0.47 V working and at least 0.55 V for the false solution), and a
+   nodeset at 0.4 V starts Newton's method in the right place. A first limit
+   at 15 uA in the level shift sat only 3 to 25 mV above the working point
+   and quietly set vtail itself, so the loop had no gain at ss_hot and the
+   stab bench found no unity crossing.
+
+Slow start from the supply ramp
+   With a 20 mV step the gain reference is only 65 mV, and the amplifier,
+   whose inputs sit at the supply until the replica conducts, steered only
+   a tenth of its current. vtail crept up at 25 to 40 mV/us and every
+   nominal calibration, which releases reset 1 us after the ramp, missed its
+   residual. The amplifier now has a 20 uA tail and four-times output
+   mirrors, and an NMOS from vdd to vtail, gated by the replica's tail node,
+   charges the tail gates until the replica conducts. vtail settles about
+   0.5 us after the ramp at tt.
+
+Amplifier in triode at ss_hot
+   Once the amplifier's loads were made long for their mirrors' accuracy,
+   their drop at ss_hot left the input pair 40 mV of V_DS, and the servo
+   settled 4.4 mV off its input, 0.6 dB of gain. The loads are now
+   16/2 um and the input pair 16/1 um in weak inversion, which leaves at
+   most 1.1 mV over the corners.
+
+Gain and headroom over temperature
+   With the gain reference purely rppd, the stages ran 0.35 dB above the
+   target at ss_hot and 0.2 dB under it at ss_cold, so the tails kept only
+   21 mV at ss_hot. A fifth of R1 is now rsil, whose 3100 ppm/K lowers the
+   target by 0.3 dB at 85 C and raises it by 0.35 dB at -40 C. The stages
+   sit at 9.5 to 10.0 dB at 10 MHz and 9.8 to 10.3 dB at 900 MHz over the
+   corners, and every tail keeps 56 mV at ss_hot.
+
+Stage 6 short of gain at 900 MHz
+   Stage 6 carries its own neutralising devices but has no neutralised
+   stage after it to cancel them, so at ss_cold it gave only 8.6 dB at
+   900 MHz. Fewer neutralising fingers on it cost stage 5 more than stage 6
+   gained. Stage 6 now has a 20 percent larger load and 15 bleeder fingers
+   instead of 12, which keeps its output common mode, and gives 9.5 to
+   10.0 dB.
+
+Trim span against stage 1's transconductance
+   At the denser operating point stage 1 drew 3.5 mA, and its transconductance
+   rose by a third, so the trim span fell to 7.3 mV. Stage 1 now has 300 tail
+   fingers (2.8 mA at tt) and its 185 ohm loads back, which gives 10 dB and
+   a span of 8.4 to 10.3 mV over the corners.
+
 Rectifier, input network and low-pass
 -------------------------------------
 
@@ -119,6 +226,38 @@ Step of the rectifier bench
    and keeps the standing output, the -7 dBm point, the full output and one
    limited trapezoid. The model bench tabulates the rectifier's whole
    transfer at every corner, in its own stage's waveform.
+
+Standing output under mismatch
+   The zero-signal cancellation rests on the narrow 0.2/0.13 um devices,
+   whose threshold sigma is about 24 mV. The rect_standing bench places seven
+   rectifiers at zero input beside seven with the kit's mismatch turned off
+   (mm_ok = 0 through pld_rect's mismatch parameter), both into the output
+   filter. Over 16 samples at tt the summed standing output was 8.3 to
+   35.0 mV against a nominal of 8.6 to 9.4 mV, 26.1 mV off at worst, and
+   13 samples were more than 2 mV off. A Monte Carlo of 60 to 120 rectifiers
+   in one operating point put 3.2 mV of the 3.2 mV sigma a rectifier on its
+   input pairs, 0.3 mV on the cancelling mirror and less on the rest. The
+   error is the narrow device's transconductance times its threshold
+   difference to the wide one, and it fades as each stage limits, so no
+   cancellation or replica can remove it. Three changes were run:
+
+   * Larger units. 0.2/0.3 um units brought the sigma for seven to 4.7 mV
+     but raised the input to 3.9 fF a side, and 1.5/1.5 um units reached
+     1.2 mV at 78 fF. Meeting 2 mV over 16 samples needs about 0.8 mV, over
+     100 fF a side, against the 2.6 fF that the chain's bandwidth allows.
+   * Units of equal capacitance, 0.15/0.22 um (2.56 fF). They lowered gm/Id,
+     so the 450 mV limited waveform no longer switched the pairs and the
+     limited output fell from 84.4 to 80.7 mV. With a 1.9 um output diode the
+     limited output came back, and the worst sample fell only from 26.1 to
+     22.1 mV, while the -7 dBm output fell from 16.6 to 14.2 mV.
+   * Narrow gates on vcm with a longer narrow device. The reverse
+     short-channel effect lowered its threshold, broke the 10:1 split and
+     raised the nominal standing output to 100 to 150 mV a rectifier.
+
+   A longer cancelling mirror raised the nominal standing output through
+   drain-induced error and only touched a tenth of the spread. The cell is
+   unchanged, and the project row rect_standing_offset (2 mV over 16 samples
+   at tt) stays unmet and listed in ``signoff/pending`` with its best figure.
 
 Calibration
 -----------
@@ -179,6 +318,32 @@ Cost of the carrier runs
    4 minutes. The result did not move: code 64 with 1.97 uV at tt and
    0.35 uV at ss_hot, against 1.97 and 0.34 uV before (``signoff sim`` of cal
    with ``--at carrier_dbm=-40 --at t_ramp=0 --at t_release=50n``).
+
+Trim span read through a fixed gain
+   The dac bench loaded the DAC with ideal sinks and divided by 3.16, which
+   left out the output conductance of stage 1's pair and bleeders (its load
+   is about 0.78 of the rppd), and it quoted an LSB of 155 uV. A DAC step is
+   divided by stage 1's transconductance, and the input sweep of the new
+   dac bench, which finds the input that zeroes stage 6 at codes 0, 63, 64,
+   65 and 127 on the real chain, gave a span of 7.6 to 8.2 mV on the first
+   drawn chain. The unit is now 0.75/8 um and the reference six units for
+   10 uA, a 1.67 uA unit. The span rows dac_span_low and dac_span_high hold
+   8 mV each way at every corner.
+
+Unit sources out of saturation at ss_hot
+   With 25 percent more current in the 0.5/8 um units, every unit source at
+   ss_hot came out of saturation (bit 1 31 mV under V_DSAT at code 0) and
+   the carry step error rose from 8 to 18.5 uV. The 0.75/8 um units and
+   doubled bit 1 and bit 2 switches leave at least 46 mV, and the carry
+   error is 3.3 uV or less.
+
+Width draw of a bit written with m
+   The kit draws an instance's width and length errors once, whatever its m,
+   so a bit written as one instance gave all its units one common error. In
+   20 samples at tt the carry step had a sigma of 100 uV (0.8 LSB) with one
+   instance a bit, and 17 uV with every unit an instance of its own. Bits 4
+   to 6 are now groups of eight units, each group an instance and a drawn
+   unit of its own, which keeps the chain at 193 devices.
 
 Whole detector
 --------------
@@ -349,17 +514,82 @@ Block benches without their subcircuits
    the DAC or stage 1 on their own and the children of a listed cell no
    longer reach a bench. Each now includes the schematic it places.
 
-Per-finger extraction reads a slow chain
-   Magic extracts each finger as a device of its own. Simulated as extracted,
-   the chain reached only 0.89 GHz at tt with the same wiring capacitance,
-   against 1.49 GHz with one device for each drawn unit. The kit's PSP
-   parameters divide the outer fringe capacitance by the finger count
-   (cfrw = 2e-16/ng), so twelve 1.45 um fingers as separate devices showed
-   21.3 fF of gate capacitance against 15.0 fF as one 12-finger device (tt,
-   1 GHz). The benches therefore simulate ``make layout``'s merged netlist,
-   which keeps the schematic's devices (182, from 2,498 extracted fingers)
-   with their drawn junction areas and Magic's 3.39 pF of wiring capacitance.
-   Which of the two the silicon follows has not been measured here.
+Merged netlist written with ng
+   The merge used to write each drawn unit as one device with ng fingers,
+   which carries 1/ng of the drawn fringe capacitance (see Fringe
+   capacitance lost with the finger count). It now writes one finger's
+   device with m equal to the finger count and each finger's share of the
+   junctions, and it fails on a unit whose fingers differ in width. Written
+   this way the first drawn chain gave 0.89 GHz at tt, within 1 percent of
+   signoff's own per-finger extraction.
+
+Second drawing of the chain
+   The chain is drawn again from one short Magic file a block
+   (``layout/pld_lim.tcl``, ``pld_lim_in.tcl``, ``pld_dac.tcl`` and
+   ``pld_chain.tcl``, with primitives in ``draw.tcl``), with terminal
+   positions from the generators' finger pitch. Stage 1 and 2 pairs are AB
+   over BA with dummies, each stage's loads sit side by side between dummy
+   resistors, the tail is split into two halves beside the rows so that
+   vtail and bleed reach both sides equally, and the DAC's cascodes sit in a
+   band inside stage 1 on the o1 lines. Wiring capacitance on o2 to o5 fell
+   from about 55 fF a side to 24 to 33 fF, and on o1 from 138 to 53 fF, of
+   which 22 fF on o2 and 35 fF on o1 are the generators' own cells (poly
+   heads, contact stripes and gate straps, 0.1 to 0.2 fF a finger).
+   ``make layout`` prints each pair's two sides and their imbalance, at most
+   0.7 percent.
+
+Failures while drawing
+   * Contacts without vias. A short contact under a full-height via left the
+     via without Metal1 around it (2348 V1.c errors). Via coverage now
+     follows contact coverage, and a 0.3 um Metal1 pad meets the minimum
+     area at 20 percent coverage. The 20 percent coverage on the pair,
+     neutralising, bleeder, tail and cascode fingers took 2.4 fF off stage
+     2's output, with contact resistance that the capacitance-only
+     extraction does not see.
+   * Neutralising devices stopped the merge. A unit with drain and source on
+     one net gave "fingers join 1 channel nets". The merge keeps such a unit
+     as a device with each finger's junction split between its two
+     terminals.
+   * Stages overlapped. A tail half took its top from a variable that the
+     same procedure reused, so stage 2 was drawn over stage 1's top tail row
+     and shorted vtail to vss. The top is now taken first, and each stage
+     keeps 0.8 um to the next.
+   * Unequal tail halves. The second half was sized after the first had
+     raised the stage's top, which gave four rows on one side and five on
+     the other. The height is now fixed before either half is drawn.
+   * DAC gates floating. The idac bus ended short of the idac lines, and a
+     row with spare cells at both ends left gates that reached neither end.
+     The bus now reaches the lines, runs cross spare cells on Metal2 and both
+     row ends tie out. The layout fault ``tests/faults/dac_idac_bus.patch``
+     is this slip.
+   * DAC runs collided. Vertical runs from the inverters and switches met in
+     the trim-bus band (M3.b, V3.b), and with a wider DAC the inverter vss
+     tie crossed the axis and shorted vdd to vss. The inverters and the
+     switch-to-array runs now use Metal5, and the ties start from a fixed
+     array edge.
+   * A landing via 0.09 um from the n line in stage 6 (M3.b), and Metal1
+     slivers where the dummies' end stripes met the gate strap (M1.a).
+
+Neutralising devices in signoff's flat extraction
+   Magic's flat extraction gives a neutralising device, whose drain and
+   source share a net, the area of that whole net on one finger and as = 0
+   on the other 71 (stage 2), and the kit's model reads as = 0 as "compute
+   the area", which adds 0.49 um2 of source and drain to each of those
+   fingers. On o2p that is about 102 um2 of junction against the 40.5 um2
+   drawn. signoff's own extraction therefore gives the chain 1.40, 1.15,
+   1.03 and 1.58 GHz at tt, ss_hot, ss_cold and ff_cold, where the merged
+   netlist, which keeps every finger's drawn junction, gives 1.77, 1.50,
+   1.32 and 1.94 GHz (both on the chain of the first redrawn layout, before
+   the servo's gain moved with temperature). With only the areas of the
+   devices whose drain and source share a net set to their drain's, signoff's
+   own netlist gives 1.80, 1.53, 1.35 and 1.97 GHz, within 1.7 percent of the
+   merged netlist. A neutralising device with its source on its gate, which
+   Magic extracts correctly, needs twice the fingers and puts their source
+   junctions on the stage input, and it cost the chain 14 percent on the
+   schematic, so the devices stay as drawn. The drawn chain's own row stands
+   in ``signoff/pending`` with a reason that starts with "tool:", and the same
+   locked row holds on the merged netlist in the whole-detector
+   configuration.
 
 Power sweep
 -----------

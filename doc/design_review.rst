@@ -6,7 +6,9 @@ the locked limits only. Each finding below came with a failing case worked
 through the plan, and each was fixed in the architecture before the circuits
 were drawn up. No limit was eased. The first cut was reviewed in the same way,
 from its netlists, its waveforms and a transistor power sweep, which gave
-DR-14 to DR-23.
+DR-14 to DR-23. The drawn chain, the model and the logic were reviewed from
+their netlists, layout and code, which gave DR-24 to DR-35; the rows below
+carry those that concern the chain, the trim span and the rectifiers.
 
 The figures of the failing cases are the review's own calculations on the
 plan, not simulations. The last column names the test or run that covers the
@@ -222,3 +224,67 @@ not yet met, or not yet built, it stands in ``signoff/pending``.
      - ``make sweep`` up to +5 dBm, and the figures rfin_symmetry_m7dbm_db
        and rfin_symmetry_p5dbm_db of the input_net bench. The datasheet gives
        +5 dBm as the largest input.
+   * - DR-24
+     - The kit's lv model divides the outer fringe capacitance by ng, so the
+       merged netlist, one ng-finger device a drawn unit, carried 1/ng of the
+       drawn fringe. The chain met 1.2 GHz only on that netlist (1.49 GHz at
+       tt); written as one finger with m it gave 0.89 GHz.
+     - Serious
+     - Every cell and the merged extraction write a unit as one finger with
+       m copies and ng=1. The drawn chain's own row is judged on signoff's
+       per-finger extraction, and the merged netlist serves the whole
+       detector.
+     - Row chain_bandwidth in both configurations, the device_form bench
+       (gate capacitance of one unit in the three forms), and the merge's
+       unit tests. signoff's extraction misreads the neutralising devices'
+       junctions, so the drawn chain's own row is listed in
+       ``signoff/pending`` (see the design notes).
+   * - DR-25
+     - On the faithful netlist the chain missed its bandwidth by about
+       30 percent at every corner (0.85 to 0.91 GHz).
+     - Serious
+     - Denser pairs held at the tail headroom by the servo, neutralising
+       devices of the pair's own kind at one and a half times its fingers,
+       0.13 um bleeders, 5/0.2 um tail fingers, and a gain target that falls
+       slightly with temperature.
+     - Rows chain_bandwidth, tail_headroom and supply_current at every
+       corner, and the project rows dac_span_low and dac_span_high on the
+       redesigned stage 1.
+   * - DR-26
+     - The dac bench divided by a fixed gain of 3.16, and the real span was
+       +/-7.7 mV at tt and +/-7.6 mV at ff_cold.
+     - Serious
+     - The dac bench finds the input that zeroes stage 6 at each code on the
+       real chain, and the unit is 25 percent larger.
+     - Project rows dac_span_low and dac_span_high, at least 8 mV each way
+       at every corner.
+   * - DR-27
+     - The zero-signal cancellation rests on 0.2/0.13 um devices, and the
+       summed standing output of the seven rectifiers moved 8 to 35 mV over
+       mismatch samples, which bends the log law as the stages limit.
+     - Serious
+     - None within the 2.6 fF that the chain's bandwidth allows a rectifier
+       input. The error is the narrow device's threshold difference to the
+       wide one and needs about 100 fF a side to meet 2 mV (three attempts in
+       the design notes).
+     - Project row rect_standing_offset (16 samples at tt), unmet and listed
+       in ``signoff/pending`` with its best figure.
+   * - DR-32
+     - Stage 1's pair was common-centroid in y only, the later stages' loads
+       sat 24 um apart with no dummies, the vtail and bleed spines coupled to
+       one side only, and the run to the DAC added 19 fF to each o1 net.
+     - Minor
+     - Pairs AB over BA with dummies in stages 1 and 2, loads side by side
+       between dummy resistors, tail halves and spines on both sides, and the
+       DAC cascodes beside stage 1's loads.
+     - The wiring table that ``make layout`` prints (each side and the
+       imbalance of every pair, at most 0.7 percent), and row
+       untrimmed_offset.
+   * - DR-33
+     - The layout script was a 1,198-line generator library with a reader of
+       the generators' files, a row placer and a spine router.
+     - Minor
+     - One short Magic file a drawn block with its floor plan as a comment
+       and terminal positions from the finger pitch.
+     - ``make layout``, DRC and LVS in ``signoff run signoff/pld_chain.toml``,
+       and the layout fault ``tests/faults/dac_idac_bus.patch``.
