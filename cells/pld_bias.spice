@@ -25,9 +25,9 @@ xr1 vdd vcmr_mid vss rppd w=4u l=32.89u b=0 ; 2.16 kohm, half of the one-unit lo
 xr2 vcmr_mid vcmr vss rppd w=4u l=32.89u b=0 ; 2.16 kohm, half of the one-unit load
 
 * test step of 30 mV across the replica inputs
-* The step compresses the replica by about 4 percent at tt and 8 percent at ss_cold, where the pairs
-* run at their lowest density. R2 makes up the 4 percent. A fifth of R1 is rsil, so the gain falls slightly with temperature and the
-* tails keep their headroom at ss_hot.
+* The step compresses the replica by a few percent, most at ss_cold where the pairs run at their
+* lowest density. R2 is set for 9.4 dB small-signal gain at tt, 9.6 dB at ss_hot and 9.8 dB at
+* ss_cold, which keeps the tails 50 mV over V_DSAT at ss_hot.
 xr3 replica_inp vcmr vss rppd w=1u l=11.27u b=0 ; 3 kohm, half of R1
 xr4 vcmr replica_inn vss rppd w=1u l=11.27u b=0 ; 3 kohm, half of R1
 
@@ -58,7 +58,7 @@ xm26 replica_outn bleed_replica vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=12 a
 
 * The servo sets replica_outn - replica_outp to the 5 uA drop across R2, which holds the replica's
 * gain at R2 / R1. Both outputs carry the 5 uA, so the load adds no offset of its own.
-xr7 replica_outn gain_ref vss rppd w=1u l=61.5u b=0 ; R2, a step gain of 2.68
+xr7 replica_outn gain_ref vss rppd w=1u l=61.5u b=0 ; R2, a step gain of 2.68 on 30 mV
 xr7b replica_outp balance_ref vss rppd w=1u l=61.5u b=0 ; matched to R2
 
 * gain amplifier

@@ -126,14 +126,22 @@ Bandwidth on the faithful netlist
    1.75 GHz at tt, 1.55 GHz at ss_hot, 1.47 GHz at ss_cold and 1.94 GHz at
    ff_cold, with 0.8 to 2.6 dB of peaking between 2 and 3 GHz.
 
-Gain servo on a large step
-   The servo set the replica's gain for a 0.1 V step. At the new density
-   the pair's gm/Id at ff_cold is high enough that this step compressed the
-   replica by up to 13 percent, and the 5 uA gain reference, drawn from one
-   replica output only, shifted it by 5 uA times the load. The stage gains
-   came out 0.3 to 0.7 dB under the target, more at the cold corners. The
-   step is now 20 mV, both replica outputs carry the 5 uA, and a stage's
-   small-signal gain agrees with the replica's within 0.01 dB at every corner.
+Gain servo step and replica size
+   The servo set the replica's gain for a 0.1 V step, and the 5 uA gain
+   reference was drawn from one replica output only, which shifted it by
+   5 uA times the load. At the new density the step compressed the replica,
+   most at the cold corners, and the stage gains came out 0.3 to 0.7 dB
+   under the target. Both replica outputs now carry the 5 uA. A 20 mV step
+   on the three-unit replica set the stages within 0.01 dB of the replica at
+   every corner, but the replica's own offset (about 3.7 mV sigma) was then a
+   fifth of the step. In the first full run 4 of 64 seeded calibrations and
+   2 of 30 offset samples found a replica whose gain never reached the
+   target, a servo held at its limit and a chain without current. The step
+   is now 30 mV and the replica has six units a side (offset near 2.6 mV, a
+   twelfth of the step). The step compresses the replica a little, most at
+   ss_cold, and R2 is set for 9.4 dB at tt, 9.6 dB at ss_hot and 9.8 dB at
+   ss_cold at 10 MHz (9.7 to 10.3 dB at 900 MHz). A 50 mV step compressed it
+   by 1 dB at tt and 2 dB at ss_cold.
 
 Second solution of the gain servo
    Above about 0.55 V on vtail the replica's tails leave saturation, its
@@ -166,13 +174,13 @@ Amplifier in triode at ss_hot
    16/2 um and the input pair 16/1 um in weak inversion, which leaves at
    most 1.1 mV over the corners.
 
-Gain and headroom over temperature
-   With the gain reference purely rppd, the stages ran 0.35 dB above the
-   target at ss_hot and 0.2 dB under it at ss_cold, so the tails kept only
-   21 mV at ss_hot. A fifth of R1 is now rsil, whose 3100 ppm/K lowers the
-   target by 0.3 dB at 85 C and raises it by 0.35 dB at -40 C. The stages
-   sit at 9.5 to 10.0 dB at 10 MHz and 9.8 to 10.3 dB at 900 MHz over the
-   corners, and every tail keeps 56 mV at ss_hot.
+Gain and headroom over corners
+   The stages' gain follows the replica's, and the replica lands 0.2 dB
+   higher at ss_hot than at tt, where the tails have the least room.
+   Each 0.1 dB at ss_hot costs about 6 mV of tail margin. An rsil fifth in
+   R1 lowered the gain at 85 C by 0.3 dB, but it also raised it at -40 C,
+   where the 30 mV step already reads highest, so R1 is rppd alone and the
+   target is set for the tails' 50 mV at ss_hot (52 mV on the schematic).
 
 Stage 6 short of gain at 900 MHz
    Stage 6 carries its own neutralising devices but has no neutralised
