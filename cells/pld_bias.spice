@@ -16,13 +16,18 @@ xm9 rect_amp_tail pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36
 xm10 idac pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; 10 uA DAC reference
 
 * replica input common mode
-xm11 vcmr vcmr cmr_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit, gate at its own drain like a balanced stage
-xm12 cmr_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=10 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of one unit
+* Three units, because the replica's gain near its tails' limit moves with this level. With one
+* unit its threshold spread took a third off the replica's largest gain in one sample of 64, and
+* the servo then found no working point.
+xm11_1 vcmr vcmr cmr_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit, gate at its own drain like a balanced stage
+xm11_2 vcmr vcmr cmr_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm11_3 vcmr vcmr cmr_tail vss sg13_lv_nmos w=1.45u l=0.13u ng=1 m=4 ad=0.2755p as=0.2755p pd=1.83u ps=1.83u ; 4-finger stage unit
+xm12 cmr_tail vtail_fb vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=30 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; tail share of three units
 xm13 bleed_cmr vtail_fb vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=2 ad=0.95p as=0.95p pd=5.38u ps=5.38u ; two unit tail fingers
 xm14 bleed_cmr bleed_cmr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u ; bleed diode of a stage
-xm15 vcmr bleed_cmr vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=2 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; stage bleed fraction for one unit
-xr1 vdd vcmr_mid vss rppd w=4u l=32.89u b=0 ; 2.16 kohm, half of the one-unit load
-xr2 vcmr_mid vcmr vss rppd w=4u l=32.89u b=0 ; 2.16 kohm, half of the one-unit load
+xm15 vcmr bleed_cmr vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 m=6 ad=0.4275p as=0.4275p pd=2.63u ps=2.63u ; stage bleed fraction for three units
+xr1 vdd vcmr_mid vss rppd w=4u l=10.78u b=0 ; 718 ohm, half of the three-unit load
+xr2 vcmr_mid vcmr vss rppd w=4u l=10.78u b=0 ; 718 ohm, half of the three-unit load
 
 * test step of 30 mV across the replica inputs
 * The step compresses the replica by a few percent, most at ss_cold where the pairs run at their

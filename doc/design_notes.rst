@@ -123,8 +123,9 @@ Bandwidth on the faithful netlist
    (25 kohm um of load per unit width), bleed 45 percent of the side current
    through 0.13 um PMOS, neutralise with one and a half times the pair's
    fingers, and keep their tails at 5/0.2 um. The schematic chain reaches
-   1.75 GHz at tt, 1.55 GHz at ss_hot, 1.47 GHz at ss_cold and 1.94 GHz at
-   ff_cold, with 0.8 to 2.6 dB of peaking between 2 and 3 GHz.
+   1.68 GHz at tt, 1.56 GHz at ss_hot, 1.48 GHz at ss_cold and 1.76 GHz at
+   ff_cold (chain_ac with ``--schematic``), with 0.8 to 1.5 dB of peaking
+   between 2 and 3 GHz.
 
 Gain servo step and replica size
    The servo set the replica's gain for a 0.1 V step, and the 5 uA gain
@@ -149,9 +150,9 @@ Second solution of the gain servo
    the servo has a second solution near 0.7 V with the chain latched and
    78 mA drawn. Newton's method landed there at tt and ss_hot, so chain_ac,
    headroom and every other operating point failed. An NMOS in series with
-   the amplifier's output source now cuts it off about 60 to 100 mV above
-   the working point (0.46 to 0.52 V over the corners, against 0.36 to
-   0.47 V working and at least 0.55 V for the false solution), and a
+   the amplifier's output source now cuts it off 60 to 110 mV above the
+   working point (0.47 to 0.53 V over the corners, against 0.36 to 0.47 V
+   working and at least 0.55 V for the false solution), and a
    nodeset at 0.4 V starts Newton's method in the right place. A first limit
    at 15 uA in the level shift sat only 3 to 25 mV above the working point
    and quietly set vtail itself, so the loop had no gain at ss_hot and the
@@ -187,14 +188,14 @@ Stage 6 short of gain at 900 MHz
    stage after it to cancel them, so at ss_cold it gave only 8.6 dB at
    900 MHz. Fewer neutralising fingers on it cost stage 5 more than stage 6
    gained. Stage 6 now has a 20 percent larger load and 15 bleeder fingers
-   instead of 12, which keeps its output common mode, and gives 9.5 to
-   10.0 dB.
+   instead of 12, which keeps its output common mode, and gives 9.2 to
+   9.6 dB.
 
 Trim span against stage 1's transconductance
    At the denser operating point stage 1 drew 3.5 mA, and its transconductance
    rose by a third, so the trim span fell to 7.3 mV. Stage 1 now has 300 tail
-   fingers (2.8 mA at tt) and its 185 ohm loads back, which gives 10 dB and
-   a span of 8.4 to 10.3 mV over the corners.
+   fingers (2.8 mA at tt) and its 185 ohm loads back, which gives 9.7 dB and
+   a span of 8.8 to 9.5 mV over the corners on the drawn chain (dac bench).
 
 Rectifier, input network and low-pass
 -------------------------------------
