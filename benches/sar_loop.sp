@@ -16,10 +16,10 @@ vvss vss 0 0
 iidac vdd idac 10u
 
 * Stage 1 loads and its pair current less the bleed
-xloadp vdd outp vss rppd w=10u l=5.69u b=0 ; 155 ohm as in pld_lim_in
-xloadn vdd outn vss rppd w=10u l=5.69u b=0 ; 155 ohm as in pld_lim_in
-ipairp outp vss 1.3m
-ipairn outn vss 1.3m
+xloadp vdd outp vss rppd w=10u l=6.85u b=0 ; 185 ohm as in pld_lim_in
+xloadn vdd outn vss rppd w=10u l=6.85u b=0 ; 185 ohm as in pld_lim_in
+ipairp outp vss 0.93m
+ipairn outn vss 0.93m
 
 * Copy one DAC unit at the drain voltage of the array
 xreplica replica idac vss vss sg13_lv_nmos w=0.75u l=8u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; one DAC unit

@@ -191,6 +191,17 @@ Stage 6 short of gain at 900 MHz
    instead of 12, which keeps its output common mode, and gives 9.2 to
    9.6 dB.
 
+Common-mode generator of the replica
+   The replica's gain near its tails' limit moves with its input common
+   mode, which a one-unit diode-connected stage set. In one seeded sample of
+   64 (sample 8, at tt and at ss_hot) that unit's threshold spread took a
+   third off the replica's largest gain, below the target, so the servo sat
+   at its limit and the chain ran without current. Turning off the mismatch
+   of that unit alone brought the replica's gain back to 3.4 from 2.4 at
+   0.39 V on vtail. The generator now has three units, and the 64 seeded
+   calibrations and the 30 offset samples all run (cal and offset benches,
+   64 and 30 samples).
+
 Trim span against stage 1's transconductance
    At the denser operating point stage 1 drew 3.5 mA, and its transconductance
    rose by a third, so the trim span fell to 7.3 mV. Stage 1 now has 300 tail
@@ -528,9 +539,9 @@ Merged netlist written with ng
    which carries 1/ng of the drawn fringe capacitance (see Fringe
    capacitance lost with the finger count). It now writes one finger's
    device with m equal to the finger count and each finger's share of the
-   junctions, and it fails on a unit whose fingers differ in width. Written
-   this way the first drawn chain gave 0.89 GHz at tt, within 1 percent of
-   signoff's own per-finger extraction.
+   junctions, and it fails on a unit whose fingers differ in width. The
+   review of the first drawn chain found 0.886 GHz at tt in this form,
+   within 1 percent of signoff's own per-finger extraction of that layout.
 
 Second drawing of the chain
    The chain is drawn again from one short Magic file a block
@@ -582,23 +593,110 @@ Failures while drawing
 Neutralising devices in signoff's flat extraction
    Magic's flat extraction gives a neutralising device, whose drain and
    source share a net, the area of that whole net on one finger and as = 0
-   on the other 71 (stage 2), and the kit's model reads as = 0 as "compute
-   the area", which adds 0.49 um2 of source and drain to each of those
-   fingers. On o2p that is about 102 um2 of junction against the 40.5 um2
-   drawn. signoff's own extraction therefore gives the chain 1.40, 1.15,
-   1.03 and 1.58 GHz at tt, ss_hot, ss_cold and ff_cold, where the merged
-   netlist, which keeps every finger's drawn junction, gives 1.77, 1.50,
-   1.32 and 1.94 GHz (both on the chain of the first redrawn layout, before
-   the servo's gain moved with temperature). With only the areas of the
-   devices whose drain and source share a net set to their drain's, signoff's
-   own netlist gives 1.80, 1.53, 1.35 and 1.97 GHz, within 1.7 percent of the
-   merged netlist. A neutralising device with its source on its gate, which
-   Magic extracts correctly, needs twice the fingers and puts their source
-   junctions on the stage input, and it cost the chain 14 percent on the
-   schematic, so the devices stay as drawn. The drawn chain's own row stands
-   in ``signoff/pending`` with a reason that starts with "tool:", and the same
+   on the others (71 of 72 in stage 2), and the kit's model reads as = 0 as
+   "compute the area", which adds 0.49 um2 of source and drain to each of
+   those fingers. On o2p that is about 102 um2 of junction against the
+   40.5 um2 drawn. chain_ac on each netlist of the drawn chain:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - signoff's own extraction (``signoff run signoff/pld_chain.toml``)
+        - 1.30 GHz
+        - 1.15 GHz
+        - 1.12 GHz
+        - 1.42 GHz
+      * - the same, with the devices whose drain and source share a net given
+          their drain's area and perimeter on both
+        - 1.67 GHz
+        - 1.53 GHz
+        - 1.47 GHz
+        - 1.78 GHz
+      * - merged netlist of ``make layout`` (the whole-detector benches)
+        - 1.64 GHz
+        - 1.51 GHz
+        - 1.44 GHz
+        - 1.75 GHz
+      * - merged netlist with pre_layout=1 (the kit's own overlap estimate)
+        - 1.42 GHz
+        - 1.31 GHz
+        - 1.25 GHz
+        - 1.49 GHz
+      * - schematic (``--schematic``)
+        - 1.68 GHz
+        - 1.56 GHz
+        - 1.48 GHz
+        - 1.76 GHz
+
+   With only those areas set right, signoff's own netlist agrees with the
+   merged netlist within 1.8 percent at every corner. The pre_layout=1 row is
+   the conservative bound: it keeps the model's full overlap and contact
+   capacitance although the extraction already holds part of it, and it was
+   made by setting pre_layout=1 on every device of the merged netlist. A
+   neutralising device with its source on its gate, which Magic extracts
+   correctly, needs twice the fingers and puts their source junctions on the
+   stage input, and it cost the chain 14 percent on the schematic, so the
+   devices stay as drawn. The drawn chain's own row stands in
+   ``signoff/pending`` with a reason that starts with "tool:", and the same
    locked row holds on the merged netlist in the whole-detector
    configuration.
+
+Slow operating point of the flat extraction
+   In the first full run the drawn chain's own configuration took 19 minutes,
+   17 of them in one operating point of the flat netlist at tt, where gmin
+   stepping crawled. With ``gminsteps=20`` in that configuration's
+   ``[spice]`` options the operating point takes 35 s and the four corners
+   84 s, with the same figures.
+
+Loads on a stage output
+   Stage 3 at ss_hot, one side, with each device's capacitance read in a
+   1 GHz AC run at its operating voltages (0.835 V on inputs and outputs,
+   0.194 V on the tail) and the wiring from the merged extraction. Shares are
+   of stage 3's own pair gate capacitance (40 fingers, 89 fF), with Miller
+   factors at the stage's DC gain of 3.0.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Load on o3p
+        - fF
+        - Share of own C_gg
+      * - stage 4's pair (32 fingers, C_gs plus C_gd times 1 + A)
+        - 154
+        - 1.72
+      * - stage 4's neutralising devices (48 fingers, coupling times 1 - A)
+        - -164
+        - -1.83
+      * - own pair drains (C_db plus C_gd times 1 + 1/A)
+        - 58
+        - 0.64
+      * - own neutralising devices (60 fingers, coupling times 1 - 1/A, and
+          their junctions)
+        - 102
+        - 1.14
+      * - bleeders (20 fingers)
+        - 31
+        - 0.35
+      * - wiring (extraction, including the generators' own cells)
+        - 29
+        - 0.32
+      * - rectifier input and load resistor
+        - 4
+        - 0.05
+      * - Total
+        - 214
+        - 2.39
+
+   The next stage's neutralising devices cancel its whole Miller load and a
+   little more at DC gain. At the stage's -3 dB frequency, where the gain is
+   lower, they cancel less, which gives the 1 to 1.5 dB of peaking. The
+   largest loads left are the stage's own neutralising devices and pair
+   drains.
 
 Power sweep
 -----------
