@@ -10,10 +10,10 @@ PukLogDetect calibration at the MSB carry
 
 .include $ROOT/benches/detector_top.spice
 
-* Sink 0.83 uA, half an LSB of trim current, from the stage 1 positive output.
+* Sink 0.89 uA, half an LSB of trim current, from the stage 1 positive output.
 * The untrimmed offset then sits at -0.5 LSB, where codes 63 and 64 are equally near
 * and the search decides its MSB on the carry.
-xcarry xcore.o1p vss vss rppd w=0.5u l=2220u b=0
+xcarry xcore.o1p vss vss rppd w=0.5u l=2089u b=0
 
 .include $ROOT/benches/cal_run.spice
 

@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 vvss vss 0 0
 
 * Reference current from the bias block
-iidac vdd idac 10u
+iidac vdd idac 10.6u
 
 * Stage 1 loads and its pair current less the bleed
 xloadp vdd outp vss rppd w=10u l=6.85u b=0 ; 185 ohm as in pld_lim_in

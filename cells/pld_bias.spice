@@ -13,7 +13,7 @@ xm6b balance_ref ibias vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=0.76p as=0.76p pd
 xm7 replica_inp pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=1.52p as=1.52p pd=8.38u ps=8.38u ; 5 uA test step source
 xm8 vref pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=1.52p as=2.72p pd=8.38u ps=16.68u ; 20 uA into the rppd reference
 xm9 rect_amp_tail pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; 10 uA rectifier amplifier tail
-xm10 idac pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=0.76p as=1.36p pd=4.38u ps=8.68u ; 10 uA DAC reference
+xm10 idac pbias vdd vdd sg13_lv_pmos w=4.25u l=2u ng=1 m=2 ad=0.8075p as=1.445p pd=4.63u ps=9.18u ; 10.6 uA DAC reference, since 10 uA left 7.98 mV of trim reach with ss MOS and bcs resistors, where the servo raises stage 1's gm
 
 * replica input common mode
 * Three units, because the replica's gain near its tails' limit moves with this level. With one

@@ -3,9 +3,9 @@
 .subckt pld_dac outp outn t0 t1 t2 t3 t4 t5 t6 half idac vdd vss
 
 * Reference diode
-* 10 uA into six units gives a 1.67 uA unit. A step is divided by stage 1's transconductance, not by a
+* 10.6 uA into six units gives a 1.77 uA unit. A step is divided by stage 1's transconductance, not by a
 * fixed gain, so the span is about 9.6 mV each way at typical.
-xref idac idac vss vss sg13_lv_nmos w=0.75u l=8u ng=1 m=6 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; six array units for 10 uA
+xref idac idac vss vss sg13_lv_nmos w=0.75u l=8u ng=1 m=6 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; six array units for 10.6 uA
 
 * Binary unit array
 * Every source is built from 0.75u/8u units at gm/Id 6. The width keeps every unit 46 mV over its saturation

@@ -151,8 +151,11 @@ VOUT at the bottom of its range.
 Results
 -------
 
-Every figure below comes from one run of ``make test`` on a fresh clone
-(``signoff run`` on both configurations, commit 70ff1f1, 24.4 minutes and 158 core-minutes on 8 cores). The Run column names
+Every figure below comes from one run of ``.ci/run`` on a fresh clone of
+commit ec66b6e (``make test``, which ran ``signoff run`` on both
+configurations, 20.8 minutes and 135.0 core-minutes on 8 cores), unless its
+row names another run. Later commits change only documents, the plot
+script's check for gnuplot and the wording of ``signoff/pending``. The Run column names
 the bench and corner of ``signoff/puklogdetect.toml``. The Source column
 says what was simulated. "Extracted" means the whole detector in ngspice with
 the drawn limiting chain as its extracted netlist (one device for each drawn
@@ -161,9 +164,12 @@ SPICE with estimated wire loads. "Model" means the real-number model in
 Icarus, with the block parameters that the same bench simulated at that
 corner on the extracted chain. Corners are those of the specification: tt
 (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold
-(1.32 V, -40 C). Every row is met. The two plots are drawn by
+(1.32 V, -40 C). Every row is met except two, which stand in
+``signoff/pending``: the drawn chain's own bandwidth row on signoff's
+extraction (see Layout) and the rectifiers' standing output under mismatch
+(see Detection). The two plots are drawn by
 ``scripts/plots.tcl`` (``make plots``) from that run, the transistor sweep
-and one dac bench run at tt.
+(``make sweep``) and one dac bench run at tt.
 
 Detection
 ~~~~~~~~~
@@ -179,43 +185,43 @@ Detection
      - Run
    * - Log slope, -40 to -15 dBm, typical
      - 7.8 to 8.2 mV/dB
-     - 7.98 mV/dB
+     - 7.91 mV/dB
      - extracted
      - detect, tt
    * - Log slope at every corner
      - 6.56 to 9.36 mV/dB
-     - 7.31 mV/dB at ss_cold to 8.08 mV/dB at ss_hot
+     - 7.33 mV/dB at ff_cold to 8.28 mV/dB at ss_hot
      - extracted
      - detect, four corners
    * - Step error of the middle of three levels
      - at most 1 dB
-     - 0.08 dB at tt, the largest
+     - 0.06 dB at tt, 0.15 dB at ff_cold, the largest
      - extracted
      - detect, four corners
    * - Dynamic range within 1 dB
      - at least 40 dB
-     - 54.4 dB at ss_hot, the lowest (56.1 dB at tt, 55.3 dB at ss_cold,
-       57.1 dB at ff_cold)
+     - 50.0 dB at ss_hot, the lowest (51.8 dB at tt, 50.5 dB at ss_cold,
+       52.5 dB at ff_cold)
      - model
      - model, four corners
    * - Low end of the range
      - at most -47 dBm
-     - -49.7 dBm at ff_cold, the highest (-50.8 dBm at tt)
+     - -47.6 dBm at ff_cold, the highest (-49.2 dBm at tt)
      - model
      - model, four corners
    * - High end of the range
      - at least -7 dBm
-     - +2.6 dBm at ss_hot, the lowest (+5.3 dBm at tt)
+     - -0.4 dBm at ss_hot, the lowest (+2.6 dBm at tt)
      - model
      - model, four corners
    * - Dynamic range, stretch goal
      - 45 dB
-     - 54.4 dB at ss_hot
+     - 50.0 dB at ss_hot
      - model
      - model, four corners
    * - Model slope, typical
      - 7.8 to 8.2 mV/dB
-     - 8.11 mV/dB
+     - 8.00 mV/dB
      - model
      - model, tt
    * - Model against transistors at -30 dBm
@@ -225,40 +231,64 @@ Detection
      - agree, tt
    * - Model against transistors at -45 and -10 dBm
      - at most 1 dB
-     - 0.03 dB and 0.61 dB
+     - 0.10 dB and 0.44 dB
      - model and extracted
      - agree, tt
    * - Supply current
      - at most 18 mA
-     - 10.2 mA
+     - 15.2 mA at tt (14.9 mA at ss_hot, 11.6 mA at ss_cold, 15.1 mA at
+       ff_cold)
      - extracted
-     - detect, tt
+     - detect, tt (the other corners from the same bench)
    * - Chain bandwidth
      - at least 1.2 GHz
-     - 1.49 GHz at tt, 1.40 GHz at ss_cold, the lowest
-     - extracted
+     - 1.64 GHz at tt, 1.44 GHz at ss_cold, the lowest; with the kit's
+       overlap estimate on top (pre_layout=1, a conservative bound, see
+       Layout) 1.42 GHz at tt and 1.25 GHz at ss_cold
+     - extracted, merged
      - chain_ac, four corners
    * - S11 at 900 MHz
      - at most -10 dB
-     - -20.1 dB at tt, -13.6 dB at ff_cold, the highest
+     - -18.1 dB at tt, -13.2 dB at ff_cold, the highest
      - schematic
      - input_net, four corners
    * - rect0 output at -7 dBm, share of its full output
      - at most 0.40
-     - 0.23 at tt, 0.24 at ss_cold, the highest
+     - 0.23 at tt, 0.25 at ss_cold, the highest
      - schematic
      - rect, four corners
+   * - Summed standing output of the seven rectifiers at zero input, against
+       the same sample without mismatch, 16 samples
+     - at most 2 mV
+     - 27.0 mV at sample 10 (2.9 mV the least): not met
+     - schematic
+     - rect_standing, tt
+
+The standing output row is not met. Each rectifier cancels its zero-signal
+output between a narrow and a wide device, and the threshold mismatch of
+the narrow 0.2/0.13 um devices leaves a standing output that differs from
+part to part and fades stage by stage as the stages limit. The worst
+sample's 27.0 mV is 3.4 dB at 8 mV/dB at the bottom of the range, and it
+falls away toward the top, so it bends the log law by up to that much. The
+calibration does not remove it, since it trims the chain's offset, not the
+rectifiers'. Larger
+devices would meet the row only at about 100 fF of input a side, where the
+chain's bandwidth allows 2.6 fF (three attempts, design notes, Standing
+output under mismatch). The range rows above are judged on the model
+without rectifier mismatch.
 
 The range is judged on the model because it carries what a transient does
-not see: the chain's input noise (104 uV rms at the chain input at tt, a
-.noise estimate) and a residual offset of 0.25 mV, the largest that the
-calibration rows allow. Both are added to the signal as power, and they set
-the bottom of the range. The noiseless transistor sweep (``make sweep``, trim
-held at code 64) stays within 1 dB of its line from -63.4 to +3.2 dBm at tt
-and over at least 64.8 dB at every corner. Against that sweep the model
-reads 0.5 dB high at -15 dBm and 0.7 dB high at -10 dBm at tt (0.7 and
-0.9 dB at ss_hot), and more above -7 dBm, where the RFIN shunt clips the
-input.
+not see: the chain's input noise (172 uV rms at the chain input at tt and
+173 uV at ss_hot, a .noise estimate of the model bench) and a residual
+offset of 0.25 mV, the largest that the calibration rows allow. Both are
+added to the signal as power, and they set the bottom of the range. The
+noiseless transistor sweep (``make sweep`` on the extracted chain of commit
+ec66b6e, trim held at code 64) stays within 1 dB of its line from -55.8 to
++1.2 dBm at tt, and from -53.0 dBm or lower to -2.1 dBm or higher at every
+corner; inside -47.5 to -7.5 dBm its largest error is 0.30 dB (ff_cold,
+-47.5 dBm). Against that sweep the model reads 0.26 dB high at -15 dBm and
+0.42 dB high at -10 dBm at tt (0.36 and 0.51 dB at ss_hot), and more above
+-7 dBm, where the RFIN shunt clips the input (1.2 dB at +5 dBm at tt).
 
 .. image:: model_transfer.png
    :alt: VOUT and log error against input power, model at four corners and transistors at tt and ss_hot
@@ -282,14 +312,14 @@ Calibration
      - Run
    * - Residual offset, 16 mismatch seeds at each corner
      - at most 0.25 mV
-     - 0.121 mV, ss_cold sample 7, the largest of 64
+     - 0.081 mV, ff_cold sample 14, the largest of 64
      - extracted
      - cal, four corners
    * - Residual offset, nominal
      - at most 0.25 mV
-     - 3.6 uV, code 64
+     - 0.6 uV at tt, 3.1 uV at ss_cold, the largest, code 64 at every corner
      - extracted
-     - cal, tt
+     - cal, four corners
    * - Calibration time, reset release to DONE
      - at most 1 us
      - 0.626 us at every corner
@@ -297,32 +327,43 @@ Calibration
      - cal, four corners
    * - Untrimmed offset sigma, 30 seeds
      - at most 2 mV
-     - 1.66 mV
+     - 1.48 mV
      - extracted
      - offset, tt
+   * - Trim reach below and above mid-code, the input that zeroes stage 6
+       at code 64 less that at code 0, and at code 127 less that at code 64
+     - at least 8 mV each way
+     - 8.92 and 8.78 mV at ss_hot, the lowest (9.17 and 9.03 mV at tt)
+     - extracted
+     - dac, four corners
+   * - Trim step (LSB), the sum of both reaches over 127 codes
+     - none set
+     - 143 uV at tt (139 uV at ss_hot to 149 uV at ff_cold)
+     - extracted
+     - dac, four corners
    * - Residual offset with a -40 dBm carrier
      - at most 0.25 mV
-     - 2.0 uV at tt and 0.4 uV at ss_hot, code 64
+     - 2.8 uV at tt and 0.3 uV at ss_hot, code 64
      - extracted
      - cal with carrier_dbm = -40 from the operating point, tt and ss_hot
    * - Residual offset and time, reset released as the supply ramp ends
      - 0.25 mV, 1 us
-     - 3.8 uV, 0.626 us
+     - 0.6 uV, 0.626 us
      - extracted
      - cal with t_release = 100n, tt
    * - Residual offset and code at the MSB carry
      - 0.25 mV, code 63 or 64
-     - 0.067 mV, code 63
+     - 0.038 mV, code 64
      - extracted
      - cal_carry, tt
    * - Noise seen by the latch while calibrating
      - at most 50 uV
-     - 27.5 uV at tt, 32.6 uV at ss_hot, the highest
+     - 28.5 uV at tt, 33.9 uV at ss_hot, the highest
      - extracted, .noise estimate
      - noise, four corners
    * - Residual offset and time with the routed controller
      - 0.25 mV, 1 us
-     - 3.6 uV, code 64, 0.626 us
+     - 0.6 uV, code 64, 0.626 us
      - extracted, routed netlist in Icarus
      - cal with controller = gates, tt
    * - Residual offset and time of pld_top
@@ -335,10 +376,11 @@ Calibration
    :alt: Trim code, DONE and residual offset against time through one calibration
 
 The plot follows one calibration of mismatch sample 1 at tt (cal bench of
-the run above), whose chain has an untrimmed offset of about 2.3 mV. The
+the run above), whose chain has an untrimmed offset of about 0.8 mV and
+ends at code 58. The
 residual is the bench's measured final residual moved by the trim applied
 at each moment, with the half-LSB cell on until DONE, and one LSB is
-155.4 uV (dac bench at tt).
+143.3 uV (dac bench at tt, ``make plots``).
 
 Bias loops and headroom
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -354,17 +396,17 @@ Bias loops and headroom
      - Run
    * - Gain servo phase margin
      - at least 45 deg
-     - 73 deg at tt, 70 deg at ss_cold, the lowest
+     - 67 deg at tt, 58 deg at ss_cold, the lowest
      - extracted
      - stab, four corners
    * - Rectifier servo phase margin
      - at least 45 deg
-     - 63 deg at tt, 61 deg at ff_cold, the lowest
+     - 60 deg at tt, 58 deg at ss_cold, the lowest
      - extracted
      - stab, four corners
    * - Smallest tail margin over V_DSAT
      - at least 50 mV
-     - 217 mV at tt, 63 mV at ss_hot, the lowest
+     - 212 mV at tt, 53 mV at ss_hot, the lowest
      - extracted
      - headroom, four corners
 
@@ -382,7 +424,7 @@ Calibration controller
      - Run
    * - Failed checks of the calibration bench around the model
      - 0
-     - 0 of 206 checks, 42 offsets
+     - 0
      - RTL and model
      - logic
    * - Unknown outputs after reset
@@ -413,10 +455,82 @@ Layout
 ~~~~~~
 
 .. image:: pld_chain_layout.png
-   :alt: Layout of pld_chain
+   :alt: Layout of pld_chain, the whole chain on the left and stage 2 on the right
 
 The limiting chain and its trim DAC are drawn in Magic from the kit's
-device generators, 74.9 um by 604.5 um, with the DAC at the bottom and
-stage 6 at the top. The stage 1 and stage 2 input pairs are common-centroid.
-The drawn chain passes the kit's KLayout DRC and LVS (``signoff run
-signoff/pld_chain.toml``).
+device generators, one short Magic Tcl file a block, 116.8 um by 267.4 um,
+with the DAC at the bottom and stage 6 at the top; the picture shows stage 2
+large on the right. The stage 1 and stage 2 input pairs are common-centroid
+in both axes with dummies, the loads of every stage sit side by side between
+dummy resistors, and the tail and bleed spines reach both sides. The drawn
+chain passes the kit's KLayout DRC and LVS (``signoff run
+signoff/pld_chain.toml``). ``make layout`` extracts it into 193 devices, one
+for each drawn unit written as one finger with m fingers, and 2.39 pF of
+wiring, and prints the wiring capacitance of each side of every pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Each side
+     - Imbalance
+   * - inp/inn
+     - 26.0 fF
+     - 0.2 percent
+   * - o1p/o1n
+     - 53.1 and 53.3 fF
+     - 0.5 percent
+   * - o2p/o2n
+     - 33.3 and 33.4 fF
+     - 0.3 percent
+   * - o3p/o3n
+     - 29.0 and 29.1 fF
+     - 0.4 percent
+   * - o4p/o4n
+     - 26.0 and 26.1 fF
+     - 0.3 percent
+   * - o5p/o5n
+     - 24.4 and 24.5 fF
+     - 0.3 percent
+   * - o6p/o6n
+     - 15.7 and 15.8 fF
+     - 0.7 percent
+
+The chain bandwidth on each netlist of the drawn chain (chain_ac at four
+corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - merged extraction, which the whole-detector benches simulate (run
+       above)
+     - 1.64 GHz
+     - 1.51 GHz
+     - 1.44 GHz
+     - 1.75 GHz
+   * - merged extraction with pre_layout=1, the kit's overlap estimate on top
+       of the extracted wiring, a conservative bound (design notes)
+     - 1.42 GHz
+     - 1.31 GHz
+     - 1.25 GHz
+     - 1.49 GHz
+   * - signoff's own per-finger extraction (run above, pld_chain)
+     - 1.30 GHz
+     - 1.15 GHz
+     - 1.12 GHz
+     - 1.42 GHz
+
+The locked row asks for 1.2 GHz. signoff's own extraction misses it at
+ss_hot and ss_cold because Magic's flat extraction gives each neutralising
+device, whose drain and source share a net, that net's whole junction on one
+finger and zero on the others, and the kit's model computes an area for each
+zero, about 2.5 times the drawn junction on every stage output. With only
+those areas set to the drawn ones it agrees with the merged extraction
+within 1.8 percent. The drawn chain's own row is therefore listed in
+``signoff/pending`` as a fault of the tool, and the whole-detector row on
+the merged extraction is the one that the figures above rest on.

@@ -276,8 +276,11 @@ Standing output under mismatch
 
    A longer cancelling mirror raised the nominal standing output through
    drain-induced error and only touched a tenth of the spread. The cell is
-   unchanged, and the project row rect_standing_offset (2 mV over 16 samples
-   at tt) stays unmet and listed in ``signoff/pending`` with its best figure.
+   unchanged. On the final chain and bias (``make test``, commit ec66b6e)
+   the 16 samples lie 2.9 to 27.0 mV from their nominal values, the worst
+   at sample 10. The project row rect_standing_offset (2 mV over 16
+   samples at tt) stays unmet and listed in ``signoff/pending`` with its
+   best figure.
 
 Calibration
 -----------
@@ -364,6 +367,18 @@ Width draw of a bit written with m
    instance a bit, and 17 uV with every unit an instance of its own. Bits 4
    to 6 are now groups of eight units, each group an instance and a drawn
    unit of its own, which keeps the chain at 193 devices.
+
+Trim reach at the crossings of the ranges
+   With a 10 uA reference the dac bench met 8 mV each way at the four
+   corners of the specification (8.78 mV at ss_hot the least), but at the
+   crossing of ss MOS with bcs resistors it reached only 7.98 mV above
+   mid-code, and 8.52 mV at ff, 85 C and 1.08 V (``make crossings``). The
+   reach is the trim current over stage 1's transconductance, and the gain
+   servo raises that transconductance where the load resistors are low. The
+   DAC reference is now 10.6 uA, which gives 8.43 mV at ss_bcs, 9.00 mV at
+   ff_hot_low and 9.54 mV at tt (``signoff sim`` of the dac bench at those
+   corners); the calibration bench at the MSB carry sinks 0.89 uA, half of
+   the larger unit, and still ends on code 64 with 39 uV.
 
 Whole detector
 --------------
@@ -752,14 +767,12 @@ Sweep results
    2.5 dB steps with the trim held at code 64, fits a line from -40 to
    -15 dBm and reports the widest span around it within 1 dB. The runs are
    noiseless and have no residual offset, so the bottom of each span is the
-   chain's gain alone. Where the span reaches -65 dBm, the error stays within
-   1 dB to the end of the sweep, and the true low end lies further down. The
-   extracted chain was swept with ``make sweep SWEEP_CORES=4`` and the
-   schematic with ``tclsh scripts/sweep.tcl ... --schematic``, both on the
-   circuit as it now stands. The schematic no longer carries the estimated
-   wire loads, which were removed when the chain was drawn. The first-cut
-   rows are the same sweep on the first cut's schematic, with the RFIN shunt
-   already in.
+   chain's gain alone. The first four rows are ``make sweep`` on the extracted
+   chain as it now stands (commit ec66b6e, 26.4 minutes and 136 core-minutes
+   on 8 cores). The rows below them are kept from earlier designs: the
+   previous drawn chain, whose merged netlist was written with ng and so
+   carried too little fringe capacitance, its schematic, and the first cut's
+   schematic, all with the RFIN shunt in.
 
    .. list-table::
       :header-rows: 1
@@ -772,52 +785,64 @@ Sweep results
         - Span
       * - Extracted chain
         - tt
+        - 7.86 mV/dB
+        - -55.8 dBm
+        - +1.2 dBm
+        - 56.9 dB
+      * - Extracted chain
+        - ss_hot
+        - 8.25 mV/dB
+        - -58.7 dBm
+        - -2.1 dBm
+        - 56.6 dB
+      * - Extracted chain
+        - ss_cold
+        - 7.32 mV/dB
+        - -59.8 dBm
+        - -0.8 dBm
+        - 58.9 dB
+      * - Extracted chain
+        - ff_cold
+        - 7.29 mV/dB
+        - -53.0 dBm
+        - +4.1 dBm
+        - 57.1 dB
+      * - Previous drawn chain, written with ng
+        - tt
         - 7.92 mV/dB
         - -63.4 dBm
         - +3.2 dBm
         - 66.5 dB
-      * - Extracted chain
+      * - Previous drawn chain, written with ng
         - ss_hot
         - 8.08 mV/dB
         - -65 dBm or lower
         - +0.2 dBm
         - 65.2 dB or more
-      * - Extracted chain
+      * - Previous drawn chain, written with ng
         - ss_cold
         - 7.30 mV/dB
         - -65 dBm or lower
         - +1.5 dBm
         - 66.5 dB or more
-      * - Extracted chain
+      * - Previous drawn chain, written with ng
         - ff_cold
         - 7.46 mV/dB
         - -59.8 dBm
         - +5 dBm or higher
         - 64.8 dB or more
-      * - Schematic
+      * - Previous schematic
         - tt
         - 8.02 mV/dB
         - -63.1 dBm
         - +2.7 dBm
         - 65.7 dB
-      * - Schematic
+      * - Previous schematic
         - ss_hot
         - 8.19 mV/dB
         - -65 dBm or lower
         - -0.6 dBm
         - 64.5 dB or more
-      * - Schematic
-        - ss_cold
-        - 7.45 mV/dB
-        - -65 dBm or lower
-        - +0.8 dBm
-        - 65.8 dB or more
-      * - Schematic
-        - ff_cold
-        - 7.56 mV/dB
-        - -59.2 dBm
-        - +5 dBm or higher
-        - 64.2 dB or more
       * - First-cut schematic
         - tt
         - 8.05 mV/dB
@@ -831,14 +856,17 @@ Sweep results
         - -3.6 dBm
         - 59.1 dB
 
-   Every corner holds 1 dB from -59 dBm to 0 dBm or beyond, so the top of the
-   range, which the review had at -3.6 dBm at ss_hot for the first cut, now
-   clears -7 dBm by at least 6 dB. The top points include the RFIN shunt's
-   clipping of the negative half wave above -7 dBm (see RFIN shunt while
-   detecting). The worst error inside -40 to -15 dBm on the extracted chain is
-   0.09 dB (ss_cold, -22.5 dBm). A corner takes 7 to 12 minutes of wall time
-   on 8 cores, set by its slowest run, one of the two parts between -15 and
-   +2.5 dBm.
+   The chain as it stands holds 1 dB from -53 dBm to -2.1 dBm or beyond at
+   every corner, 6 dB below the specification's -47 dBm and 4.9 dB above its
+   -7 dBm. Inside -47.5 to -7.5 dBm the largest error is 0.30 dB (ff_cold,
+   -47.5 dBm), and inside the fit's -40 to -15 dBm it is 0.11 dB (ff_cold,
+   -27.5 dBm). Its low ends lie 5 to 8 dB or more above those of the previous drawn
+   chain, and the sweep was not run on the redesigned schematic, so the
+   share of that due to the faithful device form and the share due to the
+   redesign are not separated here. The top points include the RFIN
+   shunt's clipping of the negative half wave above -7 dBm (see RFIN shunt
+   while detecting). A corner took 5.6 to 7.5 minutes of wall time on
+   8 cores.
 
 Each figure printed twice
    ``meas`` prints its own line in volts, which the sign-off read as a second
@@ -989,17 +1017,18 @@ Tanh law of a stage
    so this shows only where a stage is partly limited.
 
 Model against the transistor sweep
-   The model at tt and ss_hot (``signoff sim`` of the model bench) was
-   compared with ``make sweep`` on the extracted chain at the levels both
-   ran, in dB through the transistors' own slope (``make plots`` prints this
-   table). The transistor sweep is noiseless and its residual offset is that
-   of code 64 in a nominal chain. The model adds the chain's input noise
-   (104 uV rms at tt, a .noise estimate) and a residual offset of 0.25 mV,
-   the specification's limit, as power, which lifts its bottom by design.
-   Above -20 dBm the model reads high, by up to 1.8 dB at +5 dBm at tt, where
-   the sweep's RFIN shunt clips the negative half wave and the drift above
+   The model at tt and ss_hot (model bench of ``make test``, commit ec66b6e)
+   was compared with ``make sweep`` on the extracted chain of the same commit
+   at the levels both ran, in dB through the transistors' own slope
+   (``make plots`` prints this table). The transistor sweep is noiseless and
+   its residual offset is that of code 64 in a nominal chain. The model adds
+   the chain's input noise (172 uV rms at tt, 173 uV at ss_hot, a .noise
+   estimate) and a residual offset of 0.25 mV, the specification's limit, as
+   power, which lifts its bottom by design. Above -20 dBm the model reads
+   high, by up to 1.2 dB at +5 dBm at tt and 1.6 dB at ss_hot, where the
+   sweep's RFIN shunt clips the negative half wave and the drift above
    shows. Both are above the -7 dBm top of the range, and at -10 dBm the
-   difference is 0.69 dB at tt and 0.94 dB at ss_hot.
+   difference is 0.42 dB at tt and 0.51 dB at ss_hot.
 
    .. list-table::
       :header-rows: 1
@@ -1012,118 +1041,118 @@ Model against the transistor sweep
         - ss_hot, model (mV)
         - ss_hot, difference (dB)
       * - -65
-        - 28.4
-        - 79.9
-        - +6.50
-        - 45.0
-        - 96.3
-        - +6.36
+        - 16.04
+        - 53.54
+        - +4.77
+        - 22.86
+        - 65.14
+        - +5.12
       * - -60
-        - 57.1
-        - 88.8
-        - +4.00
-        - 82.2
-        - 109.2
-        - +3.34
+        - 31.07
+        - 59.89
+        - +3.66
+        - 45.49
+        - 73.65
+        - +3.41
       * - -55
-        - 94.7
-        - 107.9
-        - +1.66
-        - 122.3
-        - 132.7
-        - +1.29
+        - 60.19
+        - 74.81
+        - +1.86
+        - 80.64
+        - 92.25
+        - +1.41
       * - -50
-        - 134.1
-        - 137.9
-        - +0.48
-        - 163.8
-        - 165.5
-        - +0.22
+        - 94.85
+        - 99.47
+        - +0.59
+        - 118.53
+        - 121.64
+        - +0.38
       * - -45
-        - 174.1
-        - 174.3
-        - +0.03
-        - 203.3
-        - 203.3
-        - -0.01
-      * - -40
-        - 213.4
-        - 212.8
+        - 133.30
+        - 134.08
+        - +0.10
+        - 159.92
+        - 159.32
         - -0.07
-        - 243.9
-        - 243.6
-        - -0.05
+      * - -40
+        - 171.53
+        - 170.69
+        - -0.11
+        - 200.20
+        - 198.63
+        - -0.19
       * - -35
-        - 253.0
-        - 253.3
-        - +0.05
-        - 283.7
-        - 284.4
-        - +0.09
+        - 211.10
+        - 210.60
+        - -0.06
+        - 241.69
+        - 240.78
+        - -0.11
       * - -30
-        - 292.3
-        - 293.1
-        - +0.11
-        - 324.6
-        - 326.2
-        - +0.20
+        - 249.37
+        - 249.68
+        - +0.04
+        - 282.39
+        - 282.50
+        - +0.01
       * - -25
-        - 332.2
-        - 334.1
-        - +0.23
-        - 364.4
-        - 367.2
-        - +0.34
+        - 289.56
+        - 290.15
+        - +0.08
+        - 324.04
+        - 324.74
+        - +0.08
       * - -20
-        - 371.3
-        - 374.6
-        - +0.43
-        - 405.2
-        - 409.7
-        - +0.56
+        - 328.29
+        - 330.37
+        - +0.26
+        - 365.12
+        - 367.44
+        - +0.28
       * - -15
-        - 411.5
-        - 415.5
-        - +0.50
-        - 445.5
-        - 451.3
-        - +0.71
+        - 368.39
+        - 370.45
+        - +0.26
+        - 406.47
+        - 409.46
+        - +0.36
       * - -10
-        - 451.0
-        - 456.4
-        - +0.69
-        - 487.1
-        - 494.7
-        - +0.94
+        - 406.76
+        - 410.03
+        - +0.42
+        - 447.25
+        - 451.47
+        - +0.51
       * - -5
-        - 491.2
-        - 499.2
-        - +1.02
-        - 526.1
-        - 537.4
-        - +1.39
+        - 445.46
+        - 450.16
+        - +0.60
+        - 485.12
+        - 491.98
+        - +0.83
       * - 0
-        - 527.6
-        - 537.2
-        - +1.22
-        - 559.3
-        - 573.2
-        - +1.73
+        - 480.10
+        - 485.76
+        - +0.72
+        - 518.04
+        - 526.79
+        - +1.06
       * - +5
-        - 555.6
-        - 570.2
-        - +1.84
-        - 579.5
-        - 599.4
-        - +2.47
+        - 506.32
+        - 515.75
+        - +1.20
+        - 538.62
+        - 552.03
+        - +1.63
 
-   The fitted slopes differ too: 8.108 against 7.915 mV/dB at tt and 8.318
-   against 8.075 mV/dB at ss_hot. The model's 1 dB range is -50.8 to +5.3 dBm
-   at tt and -51.8 to +2.6 dBm at ss_hot, against the noiseless sweep's -63.4
-   to +3.2 dBm and -65.0 (or lower) to +0.2 dBm. These differences are not
-   mended. The model's tables leave out the rectifier output conductance and
-   the shunt's clipping, and the agree rows at -45, -30 and -10 dBm bound
-   what they cost inside the range.
+   The fitted slopes differ too: 8.002 against 7.864 mV/dB at tt and 8.438
+   against 8.250 mV/dB at ss_hot. The model's 1 dB range is -49.2 to +2.6 dBm
+   at tt and -50.4 to -0.4 dBm at ss_hot, against the noiseless sweep's -55.7
+   to +1.2 dBm and -58.7 to -2.1 dBm. These differences are not mended. The
+   model's tables leave out the rectifier output conductance and the shunt's
+   clipping, and the agree rows at -45, -30 and -10 dBm bound what they cost
+   inside the range.
 
 Calibration controller and model logic
 --------------------------------------

@@ -27,6 +27,8 @@ proc plots::need_gnuplot {} {
         exec apt-get update -q >@stdout 2>@stderr
         exec apt-get install -y -q --no-install-recommends gnuplot-nox >@stdout 2>@stderr
     }
+    # auto_execok keeps its first answer, so forget it before asking again
+    auto_reset
     if {[auto_execok gnuplot] eq ""} {
         fail "gnuplot is still missing after the install"
     }

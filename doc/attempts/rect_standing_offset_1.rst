@@ -1,5 +1,5 @@
 Rectifier standing output, attempt 1: larger units
-=================================================
+==================================================
 
 The rectifier's narrow and wide devices were drawn from larger units with
 the 10:1 split kept, and the summed standing output of seven rectifiers at
