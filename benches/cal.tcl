@@ -178,8 +178,14 @@ proc calibration::count {text name source} {
 
 # Route the controller, compile it under its wrapper and run the reset test on that build
 proc calibration::gates_controller {folder} {
+    set compiled [reset_test $folder [routed $folder]]
+    return [fixture $folder pld_sar_gates $compiled]
+}
+
+# Compile the routed netlist under its wrapper, run the Icarus reset test on it and print its figures
+# The gate-level run and pld_top both hold this netlist, so both print the reset test's figures.
+proc calibration::reset_test {folder netlist} {
     variable root
-    set netlist [routed $folder]
     set sources [list [file join $root rtl pld_sar_routed.sv] $netlist \
         [kit_file verilog sg13g2_stdcell.v] [kit_file verilog sg13g2_udp.v]]
     set compiled [file join $folder pld_sar_routed.vvp]
@@ -208,8 +214,7 @@ proc calibration::gates_controller {folder} {
     say "reset test: $unknown unknown outputs, $failures failures"
     measure::figure gates_unknown_outputs $unknown %d
     measure::figure gates_reset_failures $failures %d
-
-    return [fixture $folder pld_sar_gates $compiled]
+    return $compiled
 }
 
 # Route the controller and convert it into kit cells for pld_top
@@ -218,6 +223,7 @@ proc calibration::cells_controller {folder netlist} {
     variable sar_ports
     source [file join $root scripts verilog_netlist.tcl]
     set routed [routed $folder]
+    reset_test $folder $routed
     say "converting $routed into kit cells"
     set cells [netlist::kit_cells [kit_file spice sg13g2_stdcell.spice]]
     set outputs [netlist::kit_outputs [kit_file verilog sg13g2_stdcell.v]]

@@ -152,10 +152,11 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` on a fresh clone of
-commit ec66b6e (``make test``, which ran ``signoff run`` on both
-configurations, 20.8 minutes and 135.0 core-minutes on 8 cores), unless its
-row names another run. Later commits change only documents, the plot
-script's check for gnuplot and the wording of ``signoff/pending``. The Run column names
+commit b32f089 (``make test``, which ran ``signoff run`` on both
+configurations, 20.5 minutes and 125.1 core-minutes on 8 cores), unless its
+row names another run. Later commits change only documents and the cal
+bench's pld_top run, and ``.ci/run`` on the final commit gave the same
+figures. The Run column names
 the bench and corner of ``signoff/puklogdetect.toml``. The Source column
 says what was simulated. "Extracted" means the whole detector in ngspice with
 the drawn limiting chain as its extracted netlist (one device for each drawn
@@ -195,12 +196,12 @@ Detection
      - detect, four corners
    * - Step error of the middle of three levels
      - at most 1 dB
-     - 0.06 dB at tt, 0.15 dB at ff_cold, the largest
+     - 0.06 dB at tt, 0.16 dB at ff_cold, the largest
      - extracted
      - detect, four corners
    * - Dynamic range within 1 dB
      - at least 40 dB
-     - 50.0 dB at ss_hot, the lowest (51.8 dB at tt, 50.5 dB at ss_cold,
+     - 50.0 dB at ss_hot, the lowest (51.9 dB at tt, 50.5 dB at ss_cold,
        52.5 dB at ff_cold)
      - model
      - model, four corners
@@ -283,7 +284,7 @@ not see: the chain's input noise (172 uV rms at the chain input at tt and
 offset of 0.25 mV, the largest that the calibration rows allow. Both are
 added to the signal as power, and they set the bottom of the range. The
 noiseless transistor sweep (``make sweep`` on the extracted chain of commit
-ec66b6e, trim held at code 64) stays within 1 dB of its line from -55.8 to
+b32f089, trim held at code 64) stays within 1 dB of its line from -55.8 to
 +1.2 dBm at tt, and from -53.0 dBm or lower to -2.1 dBm or higher at every
 corner; inside -47.5 to -7.5 dBm its largest error is 0.30 dB (ff_cold,
 -47.5 dBm). Against that sweep the model reads 0.26 dB high at -15 dBm and
@@ -312,7 +313,7 @@ Calibration
      - Run
    * - Residual offset, 16 mismatch seeds at each corner
      - at most 0.25 mV
-     - 0.081 mV, ff_cold sample 14, the largest of 64
+     - 0.116 mV, ff_cold sample 7, the largest of 64
      - extracted
      - cal, four corners
    * - Residual offset, nominal
@@ -333,17 +334,17 @@ Calibration
    * - Trim reach below and above mid-code, the input that zeroes stage 6
        at code 64 less that at code 0, and at code 127 less that at code 64
      - at least 8 mV each way
-     - 8.92 and 8.78 mV at ss_hot, the lowest (9.17 and 9.03 mV at tt)
+     - 9.43 and 9.28 mV at ss_hot, the lowest (9.70 and 9.54 mV at tt)
      - extracted
      - dac, four corners
    * - Trim step (LSB), the sum of both reaches over 127 codes
      - none set
-     - 143 uV at tt (139 uV at ss_hot to 149 uV at ff_cold)
+     - 151 uV at tt (147 uV at ss_hot to 157 uV at ff_cold)
      - extracted
      - dac, four corners
    * - Residual offset with a -40 dBm carrier
      - at most 0.25 mV
-     - 2.8 uV at tt and 0.3 uV at ss_hot, code 64
+     - 2.8 uV at tt and 0.4 uV at ss_hot, code 64
      - extracted
      - cal with carrier_dbm = -40 from the operating point, tt and ss_hot
    * - Residual offset and time, reset released as the supply ramp ends
@@ -353,7 +354,7 @@ Calibration
      - cal with t_release = 100n, tt
    * - Residual offset and code at the MSB carry
      - 0.25 mV, code 63 or 64
-     - 0.038 mV, code 64
+     - 0.039 mV, code 64
      - extracted
      - cal_carry, tt
    * - Noise seen by the latch while calibrating
@@ -368,19 +369,20 @@ Calibration
      - cal with controller = gates, tt
    * - Residual offset and time of pld_top
      - none set
-     - 3.6 uV, code 64, DONE after 0.626 us
+     - 0.6 uV, code 64, DONE after 0.626 us
      - extracted, routed controller in kit cells
-     - ``make top``, tt, one run outside CI
+     - ``make top``, tt, one run outside CI on the circuits of commit
+       b32f089
 
 .. image:: calibration.png
    :alt: Trim code, DONE and residual offset against time through one calibration
 
 The plot follows one calibration of mismatch sample 1 at tt (cal bench of
-the run above), whose chain has an untrimmed offset of about 0.8 mV and
+the run above), whose chain has an untrimmed offset of about 0.9 mV and
 ends at code 58. The
 residual is the bench's measured final residual moved by the trim applied
 at each moment, with the half-LSB cell on until DONE, and one LSB is
-143.3 uV (dac bench at tt, ``make plots``).
+151.5 uV (dac bench at tt, ``make plots``).
 
 Bias loops and headroom
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -406,7 +408,7 @@ Bias loops and headroom
      - stab, four corners
    * - Smallest tail margin over V_DSAT
      - at least 50 mV
-     - 212 mV at tt, 53 mV at ss_hot, the lowest
+     - 213 mV at tt, 52 mV at ss_hot, the lowest
      - extracted
      - headroom, four corners
 
@@ -520,7 +522,7 @@ corners):
      - 1.25 GHz
      - 1.49 GHz
    * - signoff's own per-finger extraction (run above, pld_chain)
-     - 1.30 GHz
+     - 1.29 GHz
      - 1.15 GHz
      - 1.12 GHz
      - 1.42 GHz

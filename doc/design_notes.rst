@@ -276,7 +276,7 @@ Standing output under mismatch
 
    A longer cancelling mirror raised the nominal standing output through
    drain-induced error and only touched a tenth of the spread. The cell is
-   unchanged. On the final chain and bias (``make test``, commit ec66b6e)
+   unchanged. On the final chain and bias (``make test``, commit b32f089)
    the 16 samples lie 2.9 to 27.0 mV from their nominal values, the worst
    at sample 10. The project row rect_standing_offset (2 mV over 16
    samples at tt) stays unmet and listed in ``signoff/pending`` with its
@@ -622,7 +622,7 @@ Neutralising devices in signoff's flat extraction
         - ss_cold
         - ff_cold
       * - signoff's own extraction (``signoff run signoff/pld_chain.toml``)
-        - 1.30 GHz
+        - 1.29 GHz
         - 1.15 GHz
         - 1.12 GHz
         - 1.42 GHz
@@ -768,7 +768,7 @@ Sweep results
    -15 dBm and reports the widest span around it within 1 dB. The runs are
    noiseless and have no residual offset, so the bottom of each span is the
    chain's gain alone. The first four rows are ``make sweep`` on the extracted
-   chain as it now stands (commit ec66b6e, 26.4 minutes and 136 core-minutes
+   chain as it now stands (commit b32f089, 25.9 minutes and 130 core-minutes
    on 8 cores). The rows below them are kept from earlier designs: the
    previous drawn chain, whose merged netlist was written with ng and so
    carried too little fringe capacitance, its schematic, and the first cut's
@@ -788,11 +788,11 @@ Sweep results
         - 7.86 mV/dB
         - -55.8 dBm
         - +1.2 dBm
-        - 56.9 dB
+        - 57.0 dB
       * - Extracted chain
         - ss_hot
         - 8.25 mV/dB
-        - -58.7 dBm
+        - -58.6 dBm
         - -2.1 dBm
         - 56.6 dB
       * - Extracted chain
@@ -859,13 +859,13 @@ Sweep results
    The chain as it stands holds 1 dB from -53 dBm to -2.1 dBm or beyond at
    every corner, 6 dB below the specification's -47 dBm and 4.9 dB above its
    -7 dBm. Inside -47.5 to -7.5 dBm the largest error is 0.30 dB (ff_cold,
-   -47.5 dBm), and inside the fit's -40 to -15 dBm it is 0.11 dB (ff_cold,
+   -47.5 dBm), and inside the fit's -40 to -15 dBm it is 0.105 dB (ff_cold,
    -27.5 dBm). Its low ends lie 5 to 8 dB or more above those of the previous drawn
    chain, and the sweep was not run on the redesigned schematic, so the
    share of that due to the faithful device form and the share due to the
    redesign are not separated here. The top points include the RFIN
    shunt's clipping of the negative half wave above -7 dBm (see RFIN shunt
-   while detecting). A corner took 5.6 to 7.5 minutes of wall time on
+   while detecting). A corner took 5.4 to 8.5 minutes of wall time on
    8 cores.
 
 Each figure printed twice
@@ -890,14 +890,16 @@ Crossings of the ranges
 
 Each block's shortest bench ran once at the crossings of the specification's
 ranges, from ``signoff/crossings/crossings.toml`` (``make crossings``, outside
-CI). The benches that load the whole chain ran on the extracted chain, while
-dac, sar_loop and input_net use the schematics of the DAC and of stages 1
-and 2. The crossing corners are ff at 85 C and
-1.08 V (ff_hot_low), ss at -40 C and 1.32 V (ss_cold_high), ff MOS with
-resistors and capacitors at wcs (ff_wcs) and ss MOS with them at bcs
-(ss_bcs), the last two at 27 C and 1.2 V. Every block worked at every
-crossing, and every row that reads these benches was met, so no case needed
-a row of its own.
+CI, on commit b32f089 with its extracted chain; 2.4 minutes and 14.7
+core-minutes on 8 cores). The benches that load the whole chain ran on the
+extracted chain, while sar_loop and input_net use the schematics of the
+DAC and of stages 1 and 2. The crossing corners are ff at 85 C and 1.08 V
+(ff_hot_low), ss at -40 C and 1.32 V (ss_cold_high), ff MOS with resistors
+and capacitors at wcs (ff_wcs) and ss MOS with them at bcs (ss_bcs), the
+last two at 27 C and 1.2 V. Every block worked at every crossing, and every
+row that reads these benches was met. An earlier run with a 10 uA DAC
+reference missed the trim reach at ss_bcs (see Trim reach at the crossings
+of the ranges).
 
 .. list-table::
    :header-rows: 1
@@ -908,69 +910,69 @@ a row of its own.
      - ff_wcs
      - ss_bcs
    * - Chain bandwidth (GHz, chain_ac)
+     - 1.72
+     - 1.57
      - 1.53
-     - 1.42
-     - 1.49
-     - 1.46
+     - 1.75
    * - Gain servo phase margin (deg, stab)
-     - 77
-     - 70
-     - 70
-     - 77
+     - 74
+     - 60
+     - 63
+     - 71
    * - Rectifier servo phase margin (deg, stab)
-     - 64
      - 61
-     - 59
-     - 66
+     - 58
+     - 56
+     - 64
    * - Smallest tail margin over V_DSAT (mV, headroom)
-     - 115
-     - 337
-     - 271
-     - 178
+     - 127
+     - 305
+     - 285
+     - 154
    * - rect0 share of full output at -7 dBm (rect)
      - 0.22
+     - 0.25
      - 0.24
-     - 0.23
-     - 0.23
+     - 0.24
    * - Noise seen by the latch (uV rms, noise, .noise estimate)
      - 31
-     - 23
-     - 24
-     - 31
+     - 25
+     - 25
+     - 32
    * - S11 at 900 MHz (dB, input_net)
-     - -17.8
-     - -16.6
-     - -18.4
-     - -18.4
+     - -16.5
+     - -15.6
+     - -17.0
+     - -17.0
    * - Carrier left at the chain input while calibrating (dB, input_net)
-     - -21.4
+     - -21.3
      - -23.5
      - -23.1
-     - -21.8
-   * - DAC span (mV, dac)
-     - 9.89
-     - 9.89
-     - 10.87
-     - 8.88
+     - -21.7
+   * - Trim reach below and above mid-code (mV, dac)
+     - 9.14, 9.00
+     - 10.22, 10.05
+     - 10.98, 10.81
+     - 8.57, 8.43
    * - DAC step error at the MSB carry (uV, dac)
-     - 4.2
-     - 7.0
-     - 4.5
-     - 6.4
+     - 0.3
+     - 2.4
+     - 0.5
+     - 2.0
    * - Calibration loop code for a 25 LSB offset (sar_loop, 39 expected)
      - 39
      - 39
      - 39
      - 39
    * - Latch delay (ns, cmp)
-     - 1.33
-     - 0.93
-     - 1.00
-     - 1.28
+     - 1.36
+     - 0.95
+     - 1.02
+     - 1.32
 
 The ff_hot_low run also shows the RFIN shunt at its weakest while detecting:
-at +5 dBm the negative half wave at rfin is 2.6 dB below the positive one
-(rfin_symmetry_p5dbm_db), against at most 0.014 dB at -7 dBm.
+at +5 dBm the negative half wave at rfin is 2.4 dB below the positive one
+(rfin_symmetry_p5dbm_db), against at most 0.05 dB at -7 dBm at any crossing.
 
 
 Model
@@ -1017,7 +1019,7 @@ Tanh law of a stage
    so this shows only where a stage is partly limited.
 
 Model against the transistor sweep
-   The model at tt and ss_hot (model bench of ``make test``, commit ec66b6e)
+   The model at tt and ss_hot (model bench of ``make test``, commit b32f089)
    was compared with ``make sweep`` on the extracted chain of the same commit
    at the levels both ran, in dB through the transistors' own slope
    (``make plots`` prints this table). The transistor sweep is noiseless and
@@ -1042,114 +1044,114 @@ Model against the transistor sweep
         - ss_hot, difference (dB)
       * - -65
         - 16.04
-        - 53.54
+        - 53.52
         - +4.77
-        - 22.86
-        - 65.14
+        - 22.84
+        - 65.10
         - +5.12
       * - -60
-        - 31.07
-        - 59.89
+        - 31.06
+        - 59.88
         - +3.66
-        - 45.49
-        - 73.65
+        - 45.45
+        - 73.61
         - +3.41
       * - -55
-        - 60.19
-        - 74.81
+        - 60.17
+        - 74.79
         - +1.86
-        - 80.64
-        - 92.25
+        - 80.60
+        - 92.21
         - +1.41
       * - -50
-        - 94.85
-        - 99.47
+        - 94.83
+        - 99.45
         - +0.59
-        - 118.53
-        - 121.64
+        - 118.49
+        - 121.60
         - +0.38
       * - -45
-        - 133.30
-        - 134.08
+        - 133.27
+        - 134.06
         - +0.10
-        - 159.92
-        - 159.32
+        - 159.87
+        - 159.27
         - -0.07
       * - -40
-        - 171.53
-        - 170.69
+        - 171.50
+        - 170.67
         - -0.11
-        - 200.20
-        - 198.63
+        - 200.16
+        - 198.57
         - -0.19
       * - -35
-        - 211.10
-        - 210.60
+        - 211.07
+        - 210.57
         - -0.06
-        - 241.69
-        - 240.78
+        - 241.64
+        - 240.74
         - -0.11
       * - -30
-        - 249.37
-        - 249.68
+        - 249.35
+        - 249.69
         - +0.04
-        - 282.39
-        - 282.50
+        - 282.35
+        - 282.46
         - +0.01
       * - -25
-        - 289.56
-        - 290.15
-        - +0.08
-        - 324.04
-        - 324.74
+        - 289.54
+        - 290.13
+        - +0.07
+        - 323.99
+        - 324.69
         - +0.08
       * - -20
-        - 328.29
-        - 330.37
+        - 328.25
+        - 330.33
         - +0.26
-        - 365.12
-        - 367.44
+        - 365.06
+        - 367.39
         - +0.28
       * - -15
-        - 368.39
-        - 370.45
+        - 368.38
+        - 370.42
         - +0.26
-        - 406.47
-        - 409.46
-        - +0.36
+        - 406.54
+        - 409.43
+        - +0.35
       * - -10
         - 406.76
         - 410.03
         - +0.42
-        - 447.25
-        - 451.47
+        - 447.23
+        - 451.46
         - +0.51
       * - -5
         - 445.46
-        - 450.16
+        - 450.15
         - +0.60
-        - 485.12
-        - 491.98
+        - 485.10
+        - 491.93
         - +0.83
       * - 0
         - 480.10
-        - 485.76
+        - 485.75
         - +0.72
-        - 518.04
-        - 526.79
+        - 518.02
+        - 526.75
         - +1.06
       * - +5
-        - 506.32
-        - 515.75
+        - 506.31
+        - 515.73
         - +1.20
         - 538.62
-        - 552.03
-        - +1.63
+        - 552.00
+        - +1.62
 
-   The fitted slopes differ too: 8.002 against 7.864 mV/dB at tt and 8.438
-   against 8.250 mV/dB at ss_hot. The model's 1 dB range is -49.2 to +2.6 dBm
+   The fitted slopes differ too: 8.001 against 7.864 mV/dB at tt and 8.438
+   against 8.252 mV/dB at ss_hot. The model's 1 dB range is -49.2 to +2.6 dBm
    at tt and -50.4 to -0.4 dBm at ss_hot, against the noiseless sweep's -55.7
-   to +1.2 dBm and -58.7 to -2.1 dBm. These differences are not mended. The
+   to +1.2 dBm and -58.6 to -2.1 dBm. These differences are not mended. The
    model's tables leave out the rectifier output conductance and the shunt's
    clipping, and the agree rows at -45, -30 and -10 dBm bound what they cost
    inside the range.
@@ -1205,3 +1207,11 @@ Transistor-level controller
    374 s of ngspice for one calibration at tt, against 72 s with the same
    netlist in Icarus, about five times as much. It stays a make target
    (``make top``).
+
+Reset-test rows without a figure in the pld_top run
+   ``make top`` names the settings of the rows that have their own, so that
+   every row of the cal bench shares its one run. The two rows of the Icarus
+   reset test on the routed controller found no figure there, since only
+   the gate-level run printed them, and the target ended in an error after
+   a good calibration. The pld_top run now runs the same reset test on the
+   routed netlist that it converts into kit cells.

@@ -255,9 +255,11 @@ not yet met, or not yet built, it stands in ``signoff/pending``.
        +/-7.7 mV at tt and +/-7.6 mV at ff_cold.
      - Serious
      - The dac bench finds the input that zeroes stage 6 at each code on the
-       real chain, and the unit is 25 percent larger.
+       real chain, the unit is 25 percent larger, and the DAC reference is
+       10.6 uA, for 8 mV at the crossings of the ranges too.
      - Project rows dac_span_low and dac_span_high, at least 8 mV each way
-       at every corner.
+       at every corner, and the same rows at the four crossings of
+       ``make crossings``.
    * - DR-27
      - The zero-signal cancellation rests on 0.2/0.13 um devices, and the
        summed standing output of the seven rectifiers moved 8 to 35 mV over

@@ -25,32 +25,32 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the pins, the o
 
 ## Results
 
-These figures come from one run of `.ci/run` on a fresh clone of commit ec66b6e (`make test`, which ran `signoff run` on both configurations, in 20.8 minutes and 135.0 core-minutes on 8 cores: pld_chain 1.6 minutes and 4.7 core-minutes, puklogdetect 18.6 minutes and 129.8 core-minutes). Later commits change only documents, the plot script's check for gnuplot and the wording of `signoff/pending`. The Netlist column says whether the limiting chain was the extracted layout or the schematic, or whether the figure comes from the real-number model. signoff's table prints "on the schematic" for every puklogdetect row, because the extraction is handed to it as the chain's subcircuit: each run folder's `cells.spice` holds the extracted chain and says so in its second line, which you can read with `sed -n 2p build/signoff/puklogdetect/spec/detect/tt/cells.spice` ("pld_chain, extracted by the project"); its pld_chain subcircuit holds the 181 MOS devices and 12 resistors of the extraction. The other blocks are hand-written SPICE with estimated wire loads, and the SAR controller runs as RTL through d_cosim unless the row says otherwise. Each row names the bench and corner of `signoff/puklogdetect.toml` that made it.
+These figures come from one run of `.ci/run` on a fresh clone of commit b32f089 (`make test`, which ran `signoff run` on both configurations, in 20.5 minutes and 125.1 core-minutes on 8 cores: pld_chain 2.4 minutes and 5.7 core-minutes, puklogdetect 17.5 minutes and 118.8 core-minutes). Later commits change only documents and the cal bench's pld_top run, and `.ci/run` on the final commit gave the same figures. The Netlist column says whether the limiting chain was the extracted layout or the schematic, or whether the figure comes from the real-number model. signoff's table prints "on the schematic" for every puklogdetect row, because the extraction is handed to it as the chain's subcircuit: each run folder's `cells.spice` holds the extracted chain and says so in its second line, which you can read with `sed -n 2p build/signoff/puklogdetect/spec/detect/tt/cells.spice` ("pld_chain, extracted by the project"); its pld_chain subcircuit holds the 181 MOS devices and 12 resistors of the extraction. The other blocks are hand-written SPICE with estimated wire loads, and the SAR controller runs as RTL through d_cosim unless the row says otherwise. Each row names the bench and corner of `signoff/puklogdetect.toml` that made it.
 
 | Figure | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| Step error of the middle level | at most 1 dB | 0.06 dB (0.15 dB at ff_cold, the largest) | extracted | detect, four corners |
+| Step error of the middle level | at most 1 dB | 0.06 dB (0.16 dB at ff_cold, the largest) | extracted | detect, four corners |
 | Log slope, -40 to -15 dBm | 7.8 to 8.2 mV/dB | 7.91 mV/dB | extracted | detect, tt |
 | Log slope at every corner | 6.56 to 9.36 mV/dB | 7.33 mV/dB at ff_cold to 8.28 mV/dB at ss_hot | extracted | detect, four corners |
 | Supply current | at most 18 mA | 15.2 mA | extracted | detect, tt |
 | Calibration time | at most 1 us | 0.626 us at every corner | extracted | cal, four corners |
 | Residual offset, nominal | at most 0.25 mV | 0.6 uV (code 64; 3.1 uV at ss_cold, the largest) | extracted | cal, four corners |
-| Residual offset, worst of 16 seeds at four corners | at most 0.25 mV | 0.081 mV | extracted | cal, ff_cold sample 14 |
-| Residual offset after a -40 dBm carrier | at most 0.25 mV | 2.8 uV (0.3 uV at ss_hot), code 64 | extracted | cal with carrier_dbm = -40 from the operating point, tt and ss_hot |
+| Residual offset, worst of 16 seeds at four corners | at most 0.25 mV | 0.116 mV | extracted | cal, ff_cold sample 7 |
+| Residual offset after a -40 dBm carrier | at most 0.25 mV | 2.8 uV (0.4 uV at ss_hot), code 64 | extracted | cal with carrier_dbm = -40 from the operating point, tt and ss_hot |
 | Residual offset, reset released at the end of the supply ramp | at most 0.25 mV | 0.6 uV, done in 0.626 us | extracted | cal with t_release = 100n, tt |
-| Residual offset at the MSB carry | at most 0.25 mV | 0.038 mV (code 64) | extracted | cal_carry, tt |
+| Residual offset at the MSB carry | at most 0.25 mV | 0.039 mV (code 64) | extracted | cal_carry, tt |
 | Untrimmed offset sigma | at most 2 mV | 1.48 mV | extracted | offset, tt, 30 seeds |
-| Trim reach below and above mid-code | at least 8 mV each way | 8.92 and 8.78 mV at ss_hot, the lowest (9.17 and 9.03 mV at tt); LSB 143 uV at tt | extracted | dac, four corners |
+| Trim reach below and above mid-code | at least 8 mV each way | 9.43 and 9.28 mV at ss_hot, the lowest (9.70 and 9.54 mV at tt); LSB 151 uV at tt | extracted | dac, four corners |
 | Chain bandwidth | at least 1.2 GHz | 1.64 GHz (1.44 GHz at ss_cold, the lowest) | extracted, merged | chain_ac, four corners |
-| Chain bandwidth, drawn chain's own configuration | at least 1.2 GHz | 1.30 GHz (1.12 GHz at ss_cold): open, see below | signoff's own extraction | chain_ac in `signoff run signoff/pld_chain.toml`, four corners |
-| Smallest tail margin over V_DSAT | at least 50 mV | 212 mV (53 mV at ss_hot) | extracted | headroom, four corners |
+| Chain bandwidth, drawn chain's own configuration | at least 1.2 GHz | 1.29 GHz (1.12 GHz at ss_cold): open, see below | signoff's own extraction | chain_ac in `signoff run signoff/pld_chain.toml`, four corners |
+| Smallest tail margin over V_DSAT | at least 50 mV | 213 mV (52 mV at ss_hot) | extracted | headroom, four corners |
 | Gain servo phase margin | at least 45 deg | 67 deg (58 deg at ss_cold) | extracted | stab, four corners |
 | Rectifier servo phase margin | at least 45 deg | 60 deg (58 deg at ss_cold) | extracted | stab, four corners |
 | S11 at 900 MHz | at most -10 dB | -18.1 dB (-13.2 dB at ff_cold) | schematic stage 1 | input_net, four corners |
 | rect0 output at -7 dBm, share of full | at most 0.40 | 0.23 (0.25 at ss_cold) | schematic | rect, four corners |
 | Rectifiers' summed standing output against nominal, 16 seeds | at most 2 mV | 27.0 mV at sample 10 (2.9 mV the least): unmet, see below | schematic | rect_standing, tt |
 | Noise seen by the latch while calibrating | at most 50 uV | 28.5 uV (33.9 uV at ss_hot), .noise estimate | extracted | noise, four corners |
-| Dynamic range within 1 dB | at least 40 dB (stretch 45 dB) | 50.0 dB at ss_hot, the lowest (51.8 dB at tt) | model | model, four corners |
+| Dynamic range within 1 dB | at least 40 dB (stretch 45 dB) | 50.0 dB at ss_hot, the lowest (51.9 dB at tt) | model | model, four corners |
 | Low end of the range | at most -47 dBm | -47.6 dBm at ff_cold, the highest (-49.2 dBm at tt) | model | model, four corners |
 | High end of the range | at least -7 dBm | -0.4 dBm at ss_hot, the lowest (+2.6 dBm at tt) | model | model, four corners |
 | Model slope | 7.8 to 8.2 mV/dB | 8.00 mV/dB | model | model, tt |
@@ -69,21 +69,21 @@ The detect bench at the other corners of the specification, on the extracted cha
 |---|---|---|---|
 | ss_hot (1.08 V, 85 C) | 0.10 dB | 8.28 mV/dB | 14.9 mA |
 | ss_cold (1.08 V, -40 C) | 0.06 dB | 7.37 mV/dB | 11.6 mA |
-| ff_cold (1.32 V, -40 C) | 0.15 dB | 7.33 mV/dB | 15.1 mA |
+| ff_cold (1.32 V, -40 C) | 0.16 dB | 7.33 mV/dB | 15.1 mA |
 
 The chain bandwidth on each netlist of the drawn chain (chain_ac, GHz):
 
 | Netlist | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | merged extraction of `make layout`, which the whole-detector benches simulate (run above) | 1.64 | 1.51 | 1.44 | 1.75 |
-| signoff's own per-finger extraction (run above, pld_chain) | 1.30 | 1.15 | 1.12 | 1.42 |
+| signoff's own per-finger extraction (run above, pld_chain) | 1.29 | 1.15 | 1.12 | 1.42 |
 | the same with the neutralising devices' junction areas set to those drawn (design notes) | 1.67 | 1.53 | 1.47 | 1.78 |
 | merged extraction with pre_layout=1, the kit's own overlap estimate, a conservative bound (design notes) | 1.42 | 1.31 | 1.25 | 1.49 |
 | schematic (`signoff sim` with `--schematic`, design notes) | 1.68 | 1.56 | 1.48 | 1.76 |
 
-The transistor power sweep (`make sweep`, outside CI, on the extracted chain of commit ec66b6e) steps 900 MHz from -65 to +5 dBm with the trim held at code 64 and fits a line from -40 to -15 dBm. These noiseless runs hold 1 dB from -55.8 to +1.2 dBm at tt (slope 7.86 mV/dB), from -58.7 to -2.1 dBm at ss_hot, from -59.8 to -0.8 dBm at ss_cold and from -53.0 to +4.1 dBm at ff_cold, and inside -47.5 to -7.5 dBm the largest error is 0.30 dB (ff_cold, -47.5 dBm). `doc/design_notes.rst` has the table beside those of earlier designs. The dynamic-range rows of the specification are judged on the model, which adds the chain's input noise (a .noise estimate, 172 uV rms at tt) and a residual offset of 0.25 mV to the signal as power, so its range starts near -49 dBm. `make plots` compares the model with this sweep level by level: 0.26 dB at -15 dBm and 0.42 dB at -10 dBm at tt.
+The transistor power sweep (`make sweep`, outside CI, on the extracted chain of commit b32f089) steps 900 MHz from -65 to +5 dBm with the trim held at code 64 and fits a line from -40 to -15 dBm. These noiseless runs hold 1 dB from -55.8 to +1.2 dBm at tt (slope 7.86 mV/dB), from -58.6 to -2.1 dBm at ss_hot, from -59.8 to -0.8 dBm at ss_cold and from -53.0 to +4.1 dBm at ff_cold, and inside -47.5 to -7.5 dBm the largest error is 0.30 dB (ff_cold, -47.5 dBm). `doc/design_notes.rst` has the table beside those of earlier designs. The dynamic-range rows of the specification are judged on the model, which adds the chain's input noise (a .noise estimate, 172 uV rms at tt) and a residual offset of 0.25 mV to the signal as power, so its range starts near -49 dBm. `make plots` compares the model with this sweep level by level: 0.26 dB at -15 dBm and 0.42 dB at -10 dBm at tt.
 
-pld_top, with the routed controller as 93 kit cells (874 transistors), calibrated at tt in one transistor-level run (`make top`, outside CI) to code 64 with 3.6 uV in 0.626 us. That run was made on the chain before its redesign for bandwidth and has not been repeated.
+pld_top, with the routed controller as 93 kit cells (874 transistors), calibrated at tt in one transistor-level run (`make top`, outside CI, on the circuits of commit b32f089) to code 64 with 0.6 uV in 0.626 us, and the Icarus reset test on the same routed netlist found no unknown output and no failure.
 
 Not every row is met. Two rows stand in `signoff/pending`, which `make test` prints, so both configurations end in `SIGNOFF OPEN`:
 
