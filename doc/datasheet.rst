@@ -152,11 +152,9 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` on a fresh clone of
-commit b32f089 (``make test``, which ran ``signoff run`` on both
-configurations, 20.5 minutes and 125.1 core-minutes on 8 cores), unless its
-row names another run. Later commits change only documents and the cal
-bench's pld_top run, and ``.ci/run`` on the final commit gave the same
-figures. The Run column names
+commit 1683178 (``make test``, which ran ``signoff run`` on both
+configurations, 16.9 minutes and 106.6 core-minutes on 8 cores), unless its
+row names another run. Later commits change only documents. The Run column names
 the bench and corner of ``signoff/puklogdetect.toml``. The Source column
 says what was simulated. "Extracted" means the whole detector in ngspice with
 the drawn limiting chain as its extracted netlist (one device for each drawn
@@ -191,12 +189,12 @@ Detection
      - detect, tt
    * - Log slope at every corner
      - 6.56 to 9.36 mV/dB
-     - 7.33 mV/dB at ff_cold to 8.28 mV/dB at ss_hot
+     - 7.34 mV/dB at ff_cold to 8.28 mV/dB at ss_hot
      - extracted
      - detect, four corners
    * - Step error of the middle of three levels
      - at most 1 dB
-     - 0.06 dB at tt, 0.16 dB at ff_cold, the largest
+     - 0.06 dB at tt, 0.15 dB at ff_cold, the largest
      - extracted
      - detect, four corners
    * - Dynamic range within 1 dB

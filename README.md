@@ -25,13 +25,13 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the pins, the o
 
 ## Results
 
-These figures come from one run of `.ci/run` on a fresh clone of commit b32f089 (`make test`, which ran `signoff run` on both configurations, in 20.5 minutes and 125.1 core-minutes on 8 cores: pld_chain 2.4 minutes and 5.7 core-minutes, puklogdetect 17.5 minutes and 118.8 core-minutes). Later commits change only documents and the cal bench's pld_top run, and `.ci/run` on the final commit gave the same figures. The Netlist column says whether the limiting chain was the extracted layout or the schematic, or whether the figure comes from the real-number model. signoff's table prints "on the schematic" for every puklogdetect row, because the extraction is handed to it as the chain's subcircuit: each run folder's `cells.spice` holds the extracted chain and says so in its second line, which you can read with `sed -n 2p build/signoff/puklogdetect/spec/detect/tt/cells.spice` ("pld_chain, extracted by the project"); its pld_chain subcircuit holds the 181 MOS devices and 12 resistors of the extraction. The other blocks are hand-written SPICE with estimated wire loads, and the SAR controller runs as RTL through d_cosim unless the row says otherwise. Each row names the bench and corner of `signoff/puklogdetect.toml` that made it.
+These figures come from one run of `.ci/run` on a fresh clone of commit 1683178 (`make test`, which ran `signoff run` on both configurations, in 16.9 minutes and 106.6 core-minutes on 8 cores: pld_chain 2.0 minutes and 4.5 core-minutes, puklogdetect 14.5 minutes and 101.7 core-minutes). Later commits change only documents. An earlier run of the same circuits (commit b32f089) took 20.5 minutes and 125.1 core-minutes on the same machine. The Netlist column says whether the limiting chain was the extracted layout or the schematic, or whether the figure comes from the real-number model. signoff's table prints "on the schematic" for every puklogdetect row, because the extraction is handed to it as the chain's subcircuit: each run folder's `cells.spice` holds the extracted chain and says so in its second line, which you can read with `sed -n 2p build/signoff/puklogdetect/spec/detect/tt/cells.spice` ("pld_chain, extracted by the project"); its pld_chain subcircuit holds the 181 MOS devices and 12 resistors of the extraction. The other blocks are hand-written SPICE with estimated wire loads, and the SAR controller runs as RTL through d_cosim unless the row says otherwise. Each row names the bench and corner of `signoff/puklogdetect.toml` that made it.
 
 | Figure | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| Step error of the middle level | at most 1 dB | 0.06 dB (0.16 dB at ff_cold, the largest) | extracted | detect, four corners |
+| Step error of the middle level | at most 1 dB | 0.06 dB (0.15 dB at ff_cold, the largest) | extracted | detect, four corners |
 | Log slope, -40 to -15 dBm | 7.8 to 8.2 mV/dB | 7.91 mV/dB | extracted | detect, tt |
-| Log slope at every corner | 6.56 to 9.36 mV/dB | 7.33 mV/dB at ff_cold to 8.28 mV/dB at ss_hot | extracted | detect, four corners |
+| Log slope at every corner | 6.56 to 9.36 mV/dB | 7.34 mV/dB at ff_cold to 8.28 mV/dB at ss_hot | extracted | detect, four corners |
 | Supply current | at most 18 mA | 15.2 mA | extracted | detect, tt |
 | Calibration time | at most 1 us | 0.626 us at every corner | extracted | cal, four corners |
 | Residual offset, nominal | at most 0.25 mV | 0.6 uV (code 64; 3.1 uV at ss_cold, the largest) | extracted | cal, four corners |
@@ -68,8 +68,8 @@ The detect bench at the other corners of the specification, on the extracted cha
 | Corner | Step error | Slope | Supply current |
 |---|---|---|---|
 | ss_hot (1.08 V, 85 C) | 0.10 dB | 8.28 mV/dB | 14.9 mA |
-| ss_cold (1.08 V, -40 C) | 0.06 dB | 7.37 mV/dB | 11.6 mA |
-| ff_cold (1.32 V, -40 C) | 0.16 dB | 7.33 mV/dB | 15.1 mA |
+| ss_cold (1.08 V, -40 C) | 0.06 dB | 7.38 mV/dB | 11.6 mA |
+| ff_cold (1.32 V, -40 C) | 0.15 dB | 7.34 mV/dB | 15.1 mA |
 
 The chain bandwidth on each netlist of the drawn chain (chain_ac, GHz):
 
