@@ -1208,6 +1208,16 @@ Transistor-level controller
    netlist in Icarus, about five times as much. It stays a make target
    (``make top``).
 
+Figures that move between runs of the same circuits
+   Three runs of ``.ci/run`` on the same circuits (commits b32f089, 1683178
+   and the next, which changes only documents) gave the same figures to two
+   or three significant digits, but not to the last printed one: the step
+   error at ff_cold read 0.155, 0.152 and 0.154 dB, the slope at ff_cold
+   7.334, 7.335 and 7.334 mV/dB, and the seeded residual offsets moved in
+   the sixth digit. Every deck runs ngspice on one thread with fixed seeds,
+   and the cause is not established. The documents round to the digits that
+   held and name the run they quote.
+
 Reset-test rows without a figure in the pld_top run
    ``make top`` names the settings of the rows that have their own, so that
    every row of the cal bench shares its one run. The two rows of the Icarus

@@ -25,7 +25,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the pins, the o
 
 ## Results
 
-These figures come from one run of `.ci/run` on a fresh clone of commit 1683178 (`make test`, which ran `signoff run` on both configurations, in 16.9 minutes and 106.6 core-minutes on 8 cores: pld_chain 2.0 minutes and 4.5 core-minutes, puklogdetect 14.5 minutes and 101.7 core-minutes). Later commits change only documents. An earlier run of the same circuits (commit b32f089) took 20.5 minutes and 125.1 core-minutes on the same machine. The Netlist column says whether the limiting chain was the extracted layout or the schematic, or whether the figure comes from the real-number model. signoff's table prints "on the schematic" for every puklogdetect row, because the extraction is handed to it as the chain's subcircuit: each run folder's `cells.spice` holds the extracted chain and says so in its second line, which you can read with `sed -n 2p build/signoff/puklogdetect/spec/detect/tt/cells.spice` ("pld_chain, extracted by the project"); its pld_chain subcircuit holds the 181 MOS devices and 12 resistors of the extraction. The other blocks are hand-written SPICE with estimated wire loads, and the SAR controller runs as RTL through d_cosim unless the row says otherwise. Each row names the bench and corner of `signoff/puklogdetect.toml` that made it.
+These figures come from one run of `.ci/run` on a fresh clone of commit 1683178 (`make test`, which ran `signoff run` on both configurations, in 16.9 minutes and 106.6 core-minutes on 8 cores: pld_chain 2.0 minutes and 4.5 core-minutes, puklogdetect 14.5 minutes and 101.7 core-minutes). Later commits change only documents. An earlier run of the same circuits (commit b32f089) took 20.5 minutes and 125.1 core-minutes on the same machine. Runs of the same circuits differ in the third or fourth significant digit (the step error at ff_cold read 0.155, 0.152 and 0.154 dB in three runs; see the design notes). The Netlist column says whether the limiting chain was the extracted layout or the schematic, or whether the figure comes from the real-number model. signoff's table prints "on the schematic" for every puklogdetect row, because the extraction is handed to it as the chain's subcircuit: each run folder's `cells.spice` holds the extracted chain and says so in its second line, which you can read with `sed -n 2p build/signoff/puklogdetect/spec/detect/tt/cells.spice` ("pld_chain, extracted by the project"); its pld_chain subcircuit holds the 181 MOS devices and 12 resistors of the extraction. The other blocks are hand-written SPICE with estimated wire loads, and the SAR controller runs as RTL through d_cosim unless the row says otherwise. Each row names the bench and corner of `signoff/puklogdetect.toml` that made it.
 
 | Figure | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
