@@ -1215,8 +1215,8 @@ Figures that move between runs of the same circuits
    error at ff_cold read 0.155, 0.152 and 0.154 dB, the slope at ff_cold
    7.334, 7.335 and 7.334 mV/dB, and the seeded residual offsets moved in
    the sixth digit. Every deck runs ngspice on one thread with fixed seeds,
-   and the cause is not established. The documents round to the digits that
-   held and name the run they quote.
+   and the cause is not established. The README and the datasheet quote
+   the run of commit 1683178 and name it.
 
 Reset-test rows without a figure in the pld_top run
    ``make top`` names the settings of the rows that have their own, so that
