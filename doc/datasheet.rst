@@ -99,11 +99,13 @@ Operating conditions
 
 The largest input is the top of the transistor power sweep. Above -7 dBm the
 negative half wave at RFIN swings far enough below ground that the RFIN
-shunt conducts (at +5 dBm it clips that peak by 1.4 dB at typical), and no
-input above +5 dBm has been simulated.
+shunt conducts (at +5 dBm it clips that peak by 1.2 dB at tt and 1.5 dB at
+ss_hot, input_net bench of the run named under Results), and no input above
++5 dBm has been simulated.
 
 While SHORT is asserted an NMOS grounds RFIN, so a carrier at the input
-reaches the chain at least 21 dB lower. A carrier of up to -40 dBm then moves
+reaches the chain at least 21 dB lower (21.1 dB at ss_hot, the least of the
+four corners, input_net bench of the run named under Results). A carrier of up to -40 dBm then moves
 the residual offset by a few microvolts. Stronger carriers were not
 simulated, and you should hold the transmitter quiet while RST_N is released.
 
@@ -139,13 +141,15 @@ the nearest code. Pulling RST_N low at any time restarts the sequence. The
 trim holds its code until the next reset, so the offset is not tracked while
 you detect.
 
-Keep the minimum of 1 us from the supply to the release. With reset released
-as a 100 ns supply ramp ends, the calibration at ss_hot ended 4 LSB off
-(0.49 mV), because the bias had not settled by the MSB decision.
+Keep the minimum of 1 us from the supply to the release. A release as a
+100 ns supply ramp ends has been run at tt only (0.6 uV, cal bench with
+t_release = 100n); on an earlier design the same early release ended 4 LSB
+off at ss_hot because the bias had not settled by the MSB decision, and it
+has not been run at the other corners on this one.
 
-Releasing the short switch leaves a step of about 11 mV across the chain
-input, which decays with the INN time constant of 15 ns at typical (input_net
-bench). Allow 100 ns after DONE, five of those time constants, before you read
+Releasing the short switch leaves a step across the chain input, which
+decays with the INN time constant of 15 ns at tt and 18 ns at
+ss_hot (input_net bench of the run named under Results). Allow 100 ns after DONE, five of those time constants, before you read
 VOUT at the bottom of its range.
 
 Results

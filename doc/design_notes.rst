@@ -368,6 +368,14 @@ Width draw of a bit written with m
    to 6 are now groups of eight units, each group an instance and a drawn
    unit of its own, which keeps the chain at 193 devices.
 
+Calibration loop bench with stage 1's old loads
+   The sar_loop bench, which stands stage 1 in for the calibration loop
+   without the chain, still had the 155 ohm loads and 1.3 mA of an earlier
+   stage 1 in a comment that called them pld_lim_in's. Its loads are now
+   185 ohm (l = 6.85 um, as in pld_lim_in) with 0.93 mA, the side current
+   less the bleed, and the bench still ends on code 39 of 39 expected at tt
+   (the bench run by hand with the kit's tt models).
+
 Trim reach at the crossings of the ranges
    With a 10 uA reference the dac bench met 8 mV each way at the four
    corners of the specification (8.78 mV at ss_hot the least), but at the
@@ -1208,6 +1216,17 @@ Transistor-level controller
    netlist in Icarus, about five times as much. It stays a make target
    (``make top``).
 
+Reset-test rows without a figure in the pld_top run
+   ``make top`` names the settings of the rows that have their own, so that
+   every row of the cal bench shares its one run. The two rows of the Icarus
+   reset test on the routed controller found no figure there, since only
+   the gate-level run printed them, and the target ended in an error after
+   a good calibration. The pld_top run now runs the same reset test on the
+   routed netlist that it converts into kit cells.
+
+Runs and plots
+--------------
+
 Figures that move between runs of the same circuits
    Three runs of ``.ci/run`` on the same circuits (commits b32f089, 1683178
    and the next, which changes only documents) gave the same figures to two
@@ -1218,10 +1237,9 @@ Figures that move between runs of the same circuits
    and the cause is not established. The README and the datasheet quote
    the run of commit 1683178 and name it.
 
-Reset-test rows without a figure in the pld_top run
-   ``make top`` names the settings of the rows that have their own, so that
-   every row of the cal bench shares its one run. The two rows of the Icarus
-   reset test on the routed controller found no figure there, since only
-   the gate-level run printed them, and the target ended in an error after
-   a good calibration. The pld_top run now runs the same reset test on the
-   routed netlist that it converts into kit cells.
+gnuplot missing after its install
+   ``make plots`` installs gnuplot-nox when gnuplot is missing and then
+   asks again, but Tcl's ``auto_execok`` keeps its first answer, so the
+   script reported gnuplot still missing on a machine where the install had
+   just worked. The script now clears that cache (``auto_reset``) before it
+   asks again.

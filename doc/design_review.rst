@@ -7,8 +7,10 @@ through the plan, and each was fixed in the architecture before the circuits
 were drawn up. No limit was eased. The first cut was reviewed in the same way,
 from its netlists, its waveforms and a transistor power sweep, which gave
 DR-14 to DR-23. The drawn chain, the model and the logic were reviewed from
-their netlists, layout and code, which gave DR-24 to DR-35; the rows below
-carry those that concern the chain, the trim span and the rectifiers.
+their netlists, layout and code, which gave DR-24 to DR-35. DR-28 to DR-31,
+DR-34 and DR-35 concern the input network, the model, the agree bench and
+the flow; they are not fixed yet, no run covers them yet, and each stands
+open in ``signoff/pending``.
 
 The figures of the failing cases are the review's own calculations on the
 plan, not simulations. The last column names the test or run that covers the
@@ -271,6 +273,40 @@ not yet met, or not yet built, it stands in ``signoff/pending``.
        the design notes).
      - Project row rect_standing_offset (16 samples at tt), unmet and listed
        in ``signoff/pending`` with its best figure.
+   * - DR-28
+     - INP and INN hang from VCM, which follows VDD, through time constants
+       of 2.3 MHz and 10.7 MHz, so supply ripple reaches the chain input as
+       a differential signal: 0.37 V per volt at 2 MHz at tt, and 1 mV of
+       ripple there looks like -58 dBm.
+     - Serious
+     - Not made yet. Planned: equal time constants on both inputs or a
+       filtered VCM, and a supply-rejection row of at least 40 dB from 100
+       kHz to 20 MHz at every corner.
+     - Not yet covered; open in ``signoff/pending``.
+   * - DR-29
+     - The model's residual offset is a hand-set 250 uV added as a 900 MHz
+       sine of equal power, so the model cannot show the transistors' VOUT
+       falling as a small signal is added to a DC offset.
+     - Serious
+     - Not made yet. Planned: carry the offset as DC through the stage
+       laws, state that its value is the specification's limit, and compare
+       model and transistors with the trim moved off code 64.
+     - Not yet covered; open in ``signoff/pending``.
+   * - DR-30
+     - The model half of agree carries 250 uV of offset and the chain's
+       noise while its transistor half is noiseless at code 64; the floor
+       terms add 0.26 dB at -45 dBm, so agree_low is a cancellation.
+     - Serious
+     - Not made yet. Planned: the model half takes the transistor run's own
+       offset and no noise, and agree runs at ss_hot too.
+     - Not yet covered; open in ``signoff/pending``.
+   * - DR-31
+     - The rectifier tables are read after a 10 ns hold, about 1.1 mV (0.14
+       dB) below a 30 ns hold.
+     - Serious
+     - Not made yet. Planned: a longer hold and a recorded check that
+       doubling it moves no level by more than 0.2 mV.
+     - Not yet covered; open in ``signoff/pending``.
    * - DR-32
      - Stage 1's pair was common-centroid in y only, the later stages' loads
        sat 24 um apart with no dummies, the vtail and bleed spines coupled to
@@ -290,3 +326,20 @@ not yet met, or not yet built, it stands in ``signoff/pending``.
        and terminal positions from the finger pitch.
      - ``make layout``, DRC and LVS in ``signoff run signoff/pld_chain.toml``,
        and the layout fault ``tests/faults/dac_idac_bus.patch``.
+   * - DR-34
+     - flow/run.tcl prints setup at slow and hold at fast and drops setup
+       at fast and hold at slow; its DRC deck is the platform's reduced
+       deck with density rules off, which the README and datasheet do not
+       state.
+     - Minor
+     - Not made yet. Planned: print the worse corner of each, name the
+       deck, and state the density waiver and its reason.
+     - Not yet covered; open in ``signoff/pending``.
+   * - DR-35
+     - The model's noise comes from the noise bench with the short switch
+       closed, which leaves out the INP and INN bias networks (about 25 and
+       19 uV rms) and the VCM path.
+     - Minor
+     - Not made yet. Planned: a detect-mode noise figure with the switch
+       open for the model; cal_noise keeps its own.
+     - Not yet covered; open in ``signoff/pending``.

@@ -17,7 +17,7 @@ The detector uses successive detection. Six DC-coupled limiting stages of 10 dB 
   CLK, RST_N → [sar] → TRIM[6:0], HALF, SHORT, CLKC, DONE ← CMP
 ```
 
-The limiting chain (pld_chain: stage 1, stages 2 to 6 and the trim DAC) is drawn in Magic from the kit's device generators, one short Magic Tcl file a block, and passes the kit's KLayout DRC and LVS. It measures 116.8 um by 267.4 um. Every whole-detector bench simulates its extracted netlist, which keeps one device for each drawn unit, written as one finger with m equal to its finger count (193 devices from 3066 drawn fingers), with Magic's wiring capacitance (2.39 pF). Every cell writes its MOS devices the same way, since the kit's model divides the fringe capacitance by ng. The other blocks are still schematics.
+The limiting chain (pld_chain: stage 1, stages 2 to 6 and the trim DAC) is drawn in Magic from the kit's device generators, one short Magic Tcl file a block, and passes the kit's KLayout DRC and LVS. It measures 116.8 um by 267.4 um (`make layout`). Every whole-detector bench simulates its extracted netlist, which keeps one device for each drawn unit, written as one finger with m equal to its finger count (193 devices from 3066 drawn fingers), with Magic's wiring capacitance (2.39 pF). Every cell writes its MOS devices the same way, since the kit's model divides the fringe capacitance by ng. The other blocks are still schematics.
 
 A picture of the drawn chain, with the DAC at the bottom and stage 6 at the top, and stage 2 large beside it, is in `doc/pld_chain_layout.png`. The SAR controller goes through the stock OpenROAD flow on the kit's sg13g2_stdcell library, and pld_top puts the routed controller, as kit standard cells, beside the analog core.
 
@@ -85,7 +85,7 @@ The transistor power sweep (`make sweep`, outside CI, on the extracted chain of 
 
 pld_top, with the routed controller as 93 kit cells (874 transistors), calibrated at tt in one transistor-level run (`make top`, outside CI, on the circuits of commit b32f089) to code 64 with 0.6 uV in 0.626 us, and the Icarus reset test on the same routed netlist found no unknown output and no failure.
 
-Not every row is met. Two rows stand in `signoff/pending`, which `make test` prints, so both configurations end in `SIGNOFF OPEN`:
+Not every row is met. Two rows stand in `signoff/pending`, which `make test` prints, so both configurations end in `SIGNOFF OPEN`; the same list holds six findings of the design review (DR-28 to DR-31, DR-34 and DR-35: supply rejection, the model's offset and noise, the agree bench and the flow's slacks) that are not fixed yet:
 
 - The drawn chain's own bandwidth row (pld_chain, chain_bandwidth) misses at ss_hot and ss_cold on signoff's own extraction. Magic's flat extraction gives each neutralising device, whose drain and source share a net, that net's whole junction area on one finger and zero on the rest, and the kit's model computes an area for every zero, so that netlist carries about 2.5 times the drawn junction on each stage output. The row is listed as a fault of the tool. The same locked row, on the merged extraction that keeps each finger's drawn junction, is met in puklogdetect, and signoff's netlist with only those areas set right agrees with the merged one within 1.8 percent at every corner.
 - The rectifiers' standing output under mismatch (rect_standing_offset) is out of reach after three recorded attempts: the threshold mismatch of the rectifiers' narrow input devices needs about 100 fF a side to hold 2 mV, where the chain's bandwidth allows 2.6 fF.
